@@ -1,0 +1,1 @@
+"""Measurements and simulation helpers for the Addquen benches."""
