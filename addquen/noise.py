@@ -6,6 +6,8 @@ import numpy as np
 
 from addquen import checks, spice
 
+BOLTZMANN = 1.380649e-23
+
 
 def window_corner(sigma):
     return 1.0 / (2.0 * math.pi * sigma)
@@ -60,3 +62,18 @@ def read_inoise(path):
     if np.any(density < 0):
         raise ValueError(f"{path}: negative noise density")
     return frequency, density
+
+
+def resistor_noise_ratio(frequency, density, resistance, temperature, below=1e5):
+    """Mean density (V/rtHz) up to `below` Hz over sqrt(4kTR), temperature in K."""
+    frequency, density = checks.pair("frequency", frequency, "density", density)
+    checks.increasing("frequency", frequency)
+    if not (resistance > 0 and math.isfinite(resistance)):
+        raise ValueError(f"resistance must be positive and finite, got {resistance}")
+    if not (temperature > 0 and math.isfinite(temperature)):
+        raise ValueError(f"temperature must be positive kelvin, got {temperature}")
+    low = frequency <= below
+    if not low.any():
+        raise ValueError(f"no points at or below {below:.3g} Hz")
+    thermal = math.sqrt(4.0 * BOLTZMANN * temperature * resistance)
+    return float(density[low].mean() / thermal)

@@ -113,3 +113,34 @@ def test_reader_garbled(tmp_path):
     negative.write_text(" 1e3 5e-9\n 1e4 -5e-9\n")
     with pytest.raises(ValueError):
         read_inoise(negative)
+
+
+# thermal noise of a lone resistor
+
+def test_resistor_noise_ratio_known_answer():
+    from addquen.noise import resistor_noise_ratio
+    frequency = grid(1e3, 1e6, 10)
+    thermal = math.sqrt(4 * BOLTZMANN * 300.15 * 10e3)
+    assert resistor_noise_ratio(frequency, np.full_like(frequency, thermal), 10e3, 300.15) == \
+        pytest.approx(1.0, rel=1e-6)
+    # 2kTR in place of 4kTR reads 0.71, and the wrong temperature scale is caught
+    assert resistor_noise_ratio(frequency, np.full_like(frequency, thermal / math.sqrt(2)),
+                                10e3, 300.15) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert resistor_noise_ratio(frequency, np.full_like(frequency, thermal), 10e3, 27.0) == \
+        pytest.approx(math.sqrt(300.15 / 27.0), rel=1e-6)
+
+
+def test_resistor_noise_ratio_garbled():
+    from addquen.noise import resistor_noise_ratio
+    frequency = grid(1e3, 1e6, 10)
+    density = np.full_like(frequency, 12.9e-9)
+    with pytest.raises(ValueError):
+        resistor_noise_ratio(frequency, density, 0.0, 300.15)
+    with pytest.raises(ValueError):
+        resistor_noise_ratio(frequency, density, 10e3, -1.0)
+    with pytest.raises(ValueError):
+        resistor_noise_ratio(frequency[::-1], density, 10e3, 300.15)
+    with pytest.raises(ValueError):
+        resistor_noise_ratio(frequency[:-1], density, 10e3, 300.15)
+    with pytest.raises(ValueError):
+        resistor_noise_ratio(frequency + 1e6, density, 10e3, 300.15)

@@ -1,0 +1,48 @@
+* Addquen decision delay at 5 mV and 2 mV overdrive, both signs
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/addquen.spice
+.include benches/drive.inc
+.param vcm=0.3
+
+* Signs alternate every cycle, so OUT moves at every edge. Edges 2 and 3 are
+* read at 5 mV, edges 6 and 7 at 2 mV, each after a cycle of the same size.
+VSP SP 0 PWL(0 {vcm+0.0025}
++ 12.5n {vcm+0.0025} 12.6n {vcm-0.0025}
++ 32.5n {vcm-0.0025} 32.6n {vcm+0.0025}
++ 52.5n {vcm+0.0025} 52.6n {vcm-0.0025}
++ 72.5n {vcm-0.0025} 72.6n {vcm+0.001}
++ 92.5n {vcm+0.001} 92.6n {vcm-0.001}
++ 112.5n {vcm-0.001} 112.6n {vcm+0.001}
++ 132.5n {vcm+0.001} 132.6n {vcm-0.001}
++ )
+VSN SN 0 PWL(0 {vcm-0.0025}
++ 12.5n {vcm-0.0025} 12.6n {vcm+0.0025}
++ 32.5n {vcm+0.0025} 32.6n {vcm-0.0025}
++ 52.5n {vcm-0.0025} 52.6n {vcm+0.0025}
++ 72.5n {vcm+0.0025} 72.6n {vcm-0.001}
++ 92.5n {vcm-0.001} 92.6n {vcm+0.001}
++ 112.5n {vcm+0.001} 112.6n {vcm-0.001}
++ 132.5n {vcm-0.001} 132.6n {vcm+0.001}
++ )
+
+.control
+save v(clk) v(out) v(vdd)
+tran 5p 160n 0 20p
+let half = v(vdd)[0] / 2
+meas tran clock2 when v(clk)=$&half rise=3
+meas tran clock3 when v(clk)=$&half rise=4
+meas tran clock6 when v(clk)=$&half rise=7
+meas tran clock7 when v(clk)=$&half rise=8
+meas tran out2 when v(out)=$&half rise=1 td=42n
+meas tran out3 when v(out)=$&half fall=1 td=62n
+meas tran out6 when v(out)=$&half rise=1 td=122n
+meas tran out7 when v(out)=$&half fall=1 td=142n
+let rise5 = out2 - clock2
+let fall5 = out3 - clock3
+let rise2 = out6 - clock6
+let fall2 = out7 - clock7
+let delay_ns = 1e9 * (rise5 + fall5 + abs(rise5 - fall5)) / 2
+let delay_2mv_ns = 1e9 * (rise2 + fall2 + abs(rise2 - fall2)) / 2
+print delay_ns delay_2mv_ns
+.endc
+.end

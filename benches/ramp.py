@@ -1,0 +1,75 @@
+"""Ramp timing: t_f from the core's net conductance, t_b to STROBE, and the core at STROBE for 2 mV."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from addquen import circuit, spice, window  # noqa: E402
+
+DECK = """
+.param vcm=0.3 vin=0
+VSP SP 0 PWL(0 {vcm} 1n {vcm+vin/2})
+VSN SN 0 PWL(0 {vcm} 1n {vcm-vin/2})
+
+* load resistor alone, for R at this corner
+XRT VDD RT VSS sky130_fd_pr__res_high_po w=0.69 l=20
+VRT RT 0 {vdd-0.2}
+
+.control
+save v(clk) v(xdut.strobe) v(xdut.co) v(xdut.con) @m.xdut.xcore.xnx1.msky130_fd_pr__nfet_01v8[gm] i(vrt)
+tran 2p 26n 20n
+wrdata balanced.txt v(clk) v(xdut.strobe) @m.xdut.xcore.xnx1.msky130_fd_pr__nfet_01v8[gm] i(vrt)
+alterparam vin=2m
+reset
+tran 2p 26n 20n
+wrdata overdrive.txt v(clk) v(xdut.strobe) v(xdut.co) v(xdut.con)
+.endc
+"""
+
+
+def rising(time, signal, level, after):
+    """First time after `after` that the signal rises through the level."""
+    index = np.nonzero((time[:-1] >= after) & (signal[:-1] < level) & (signal[1:] >= level))[0]
+    if index.size == 0:
+        raise RuntimeError(f"no rising crossing of {level:.3g} V after {after * 1e9:.2f} ns")
+    i = index[0]
+    return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+
+
+def main():
+    vdd = float(spice.os.environ["SIGNOFF_VDD"])
+    deck = spice.write_deck("ramp", circuit.whole_circuit() + DECK, "* ramp timing")
+    spice.run(deck)
+    folder = deck.parent
+
+    time, values = spice.read_wrdata(folder / "balanced.txt")
+    clock, strobe, gm, resistor_current = values.T
+    edge = rising(time, clock, vdd / 2, 20e-9)
+    r_load = 0.2 / abs(resistor_current[-1])
+    near = (time >= edge) & (time <= edge + 4e-9)
+    t_f, crossing = window.tf_from_conductance(time[near], 1 / r_load - gm[near], 1 / r_load)
+    start = crossing - t_f / 2
+    t_b = rising(time, strobe, vdd / 2, edge) - start
+
+    time2, values2 = spice.read_wrdata(folder / "overdrive.txt")
+    clock2, strobe2, co, con = values2.T
+    edge2 = rising(time2, clock2, vdd / 2, 20e-9)
+    at_strobe = rising(time2, strobe2, vdd / 2, edge2)
+    differential = np.interp(at_strobe, time2, co - con)
+
+    spice.figure("t_f_ns", t_f * 1e9)
+    spice.figure("t_b_ns", t_b * 1e9)
+    spice.figure("tb_over_tf", t_b / t_f)
+    spice.figure("ramp_start_ns", (start - edge) * 1e9)
+    spice.figure("core_at_strobe_2mv_mv", differential * 1e3)
+    spice.figure("r_load_kohm", r_load * 1e-3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, spice.SpiceError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,30 @@
+* Addquen preamplifier
+.subckt addquen_preamp VDD VSS INP INN PO PON NB NCAS PB
+
+* tail
+* Two fingers of 9.6 um keep the tail close to the 8 um reference width. A single
+* 19.2 um finger sits 4 mV lower in threshold and loses 3% of its current.
+XPT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=39.6 l=2 nf=4 ad=5.74 as=5.74 pd=40.8 ps=40.8 ; 24 uA, 3% over the ratio for its low V_SD, no cascode for headroom
+
+* input pair, n-well on VDD
+XP1 FN INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=9.28 as=9.28 pd=73 ps=73 ; lvt for 0.5 V common mode at ss cold, area for offset
+XP2 FP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=9.28 as=9.28 pd=73 ps=73 ; matched to XP1
+
+* sinks
+XNS1 FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=4 ad=2.61 as=2.61 pd=19.2 ps=19.2 ; 30 uA, 1.25x the tail, long for matching
+XNS2 FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=4 ad=2.61 as=2.61 pd=19.2 ps=19.2 ; matched to XNS1
+
+* common-gate devices
+XNC1 PON NCAS FN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; min L, low fold-node pole
+XNC2 PO NCAS FP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XNC1
+
+* loads
+XR1 VDD PON VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; 18 kOhm, gain near 3.3
+XR2 VDD PO VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; matched to XR1
+
+* estimated wire loads
+cw_fn FN VSS 2f
+cw_fp FP VSS 2f
+cw_po PO VSS 1f
+cw_pon PON VSS 1f
+.ends addquen_preamp
