@@ -15,7 +15,8 @@ save v(clk) v(out) v(sp) v(sn) v(xdut.co) v(xdut.con)
 tran 10p 34n 0 20p
 let input = v(sp) - v(sn)
 wrdata decisions.txt v(clk) v(out) input
-meas tran core_second find v(xdut.co,xdut.con) at=23n
+let core = v(xdut.co) - v(xdut.con)
+meas tran core_second find core at=23n
 let core_mv = 1000 * core_second
 print core_mv
 .endc

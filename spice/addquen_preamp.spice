@@ -2,8 +2,8 @@
 .subckt addquen_preamp VDD VSS INP INN PO PON NB NCAS PB
 
 * tail
-* Two fingers of 9.6 um keep the tail close to the 8 um reference width. A single
-* 19.2 um finger sits 4 mV lower in threshold and loses 3% of its current.
+* Fingers near 10 um keep the tail close to the reference's 8 um fingers. A single
+* wide finger sits 4 mV lower in threshold and loses 3% of its current.
 XPT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=39.6 l=2 nf=4 ad=5.74 as=5.74 pd=40.8 ps=40.8 ; 24 uA, 3% over the ratio for its low V_SD, no cascode for headroom
 
 * input pair, n-well on VDD

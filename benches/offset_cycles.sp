@@ -1,0 +1,34 @@
+* Addquen input offset by bisection, three clock cycles per step
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/addquen.spice
+.include benches/drive.inc
+.param vcm=0.3 vin=0
+.param mc_mm_switch=1
+
+VSP SP 0 {vcm+vin/2}
+VSN SN 0 {vcm-vin/2}
+
+* The plain search that the one-edge search is checked against: every step
+* runs three decisions at the same input and keeps the last.
+.control
+save v(out) v(vdd)
+let low = -0.02
+let high = 0.02
+let step = 0
+while step < 14
+  let middle = (low + high) / 2
+  alterparam vin = $&middle
+  reset
+  tran 5p 50n 0 20p
+  meas tran level find v(out) at=49.9n
+  if level > v(vdd)[0] / 2
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let offset_mv = 1000 * (low + high) / 2
+print offset_mv
+.endc
+.end
