@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/addquen.toml
 SIM := build/signoff/addquen.sim.function/spec/function/tt_vcm_0.1
 
-.PHONY: test sim signoff review review-offset review-dr4
+.PHONY: test sim signoff review review-blocks review-offset review-dr4
 include mk/python.mk
 
 test: pytest signoff
@@ -20,24 +20,26 @@ sim:
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) benches/plot_function.py $(SIM)/decisions.txt doc/plots/function_tt.png
 
-# Block benches of the design review, no rows
+# Block benches of the design review, no rows. Each keeps its runs under
+# build/review/BENCH, and the figures the review reads are listed at the end.
 REVIEW := build/review
-review:
-	mkdir -p $(REVIEW)
-	for corner in ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) preamp_op --corner $$corner; \
-	done > $(REVIEW)/preamp_op.txt 2>&1
-	for corner in tt ss_cold ss_hot ff_cold; do \
-	  signoff sim $(CONFIG) preamp_ac --corner $$corner; \
-	done > $(REVIEW)/preamp_ac.txt 2>&1
-	for corner in tt ss_cold ss_hot ff_cold; do \
-	  signoff sim $(CONFIG) ramp --corner $$corner; \
-	done > $(REVIEW)/ramp.txt 2>&1
-	for corner in tt ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) core_latch --corner $$corner; \
-	done > $(REVIEW)/core_latch.txt 2>&1
-	signoff sim $(CONFIG) latch --corner tt > $(REVIEW)/latch.txt 2>&1
-	grep -h "^[a-z_]* [a-z_]*:" $(REVIEW)/*.txt
+ALL := tt,ss_cold,ss_hot,ff_cold
+FIGURES := nb_v|pb_v|pc_v|ncas_v|vrest_v|reference_ua|preamp_tail_ua|tail_margin_min_v|tail_error_max_pct|sink_ratio_vcm0p[05]|gain_vcm0p[15]|pole_ghz_vcm0p[15]|t_f_ns|t_b_ns|tb_over_tf|core_at_strobe_2mv_mv|both_low|out_changes|wrong_decisions|decision_ns_worst|zero_sense_ns_worst|latch_[a-z_]*
+review: review-blocks review-offset review-dr4
+
+review-blocks:
+	signoff sim $(CONFIG) bias --corner $(ALL) --out $(REVIEW)/bias
+	signoff sim $(CONFIG) preamp_op --corner ss_cold,ff_cold --out $(REVIEW)/preamp_op
+	signoff sim $(CONFIG) preamp_op --corner ff_cold --at vdd=1.6 --at temp=125 --out $(REVIEW)/preamp_op_ff_hot
+	signoff sim $(CONFIG) preamp_ac --corner $(ALL) --out $(REVIEW)/preamp_ac
+	signoff sim $(CONFIG) ramp --corner $(ALL) --out $(REVIEW)/ramp
+	signoff sim $(CONFIG) core_latch --corner tt,ss_cold,ff_cold --out $(REVIEW)/core_latch
+	signoff sim $(CONFIG) latch --corner tt --out $(REVIEW)/latch
+	@for log in $(REVIEW)/*/spec/*/*/run.log $(REVIEW)/*/spec/*/*/command.log; do \
+	  [ -f $$log ] || continue; \
+	  echo "$$log" | sed 's|$(REVIEW)/||; s|/spec/.*/\([^/]*\)/[a-z]*.log| \1|'; \
+	  grep -E "^($(FIGURES)) *= " $$log | sed 's/^/    /'; \
+	done
 
 # One-edge offset search against a three-cycle search, three samples at ss_hot
 review-offset:

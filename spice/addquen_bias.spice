@@ -6,7 +6,7 @@ XN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 p
 
 * PMOS reference
 XN1 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 10 uA, copy of XN0
-XP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 10 uA, low density keeps PB above XN1's Vdsat at ss_cold
+XP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 ; 10 uA, low density keeps PB above XN1's Vdsat at ss_cold
 
 * wide-swing cascode gate, PMOS
 XN2 PC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 5 uA

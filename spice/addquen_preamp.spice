@@ -4,15 +4,15 @@
 * tail
 * Fingers near 10 um keep the tail close to the reference's 8 um fingers. A single
 * wide finger sits 4 mV lower in threshold and loses 3% of its current.
-XPT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=39.6 l=2 nf=4 ad=5.74 as=5.74 pd=40.8 ps=40.8 ; 24 uA, 3% over the ratio for its low V_SD, no cascode for headroom
+XPT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=39.6 l=2 nf=4 ad=5.74 as=8.61 pd=1.16 ps=22.7 ; 24 uA, 3% over the ratio for its low V_SD, no cascode for headroom
 
 * input pair, n-well on VDD
-XP1 FN INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=9.28 as=9.28 pd=73 ps=73 ; lvt for 0.5 V common mode at ss cold, area for offset
-XP2 FP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=9.28 as=9.28 pd=73 ps=73 ; matched to XP1
+XP1 FN INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9 ; lvt for 0.5 V common mode at ss cold, area for offset
+XP2 FP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9 ; matched to XP1
 
 * sinks
-XNS1 FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=4 ad=2.61 as=2.61 pd=19.2 ps=19.2 ; 30 uA, 1.25x the tail, long for matching
-XNS2 FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=4 ad=2.61 as=2.61 pd=19.2 ps=19.2 ; matched to XNS1
+XNS1 FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=19.2 l=4 nf=2 ad=2.78 as=5.57 pd=0.58 ps=20.4 ; 32 uA, at least 1.25x the tail at every corner, long for matching
+XNS2 FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=19.2 l=4 nf=2 ad=2.78 as=5.57 pd=0.58 ps=20.4 ; matched to XNS1
 
 * common-gate devices
 XNC1 PON NCAS FN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; min L, low fold-node pole

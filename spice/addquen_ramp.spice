@@ -10,7 +10,7 @@ XBN2 CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * main ramp, current-starved inverter
 * The source current is steered into a dummy diode while CLK is low. Left
 * floating, its drain would charge to VDD and dump a step onto TAILG.
-XPS1 RS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; 7.5 uA
+XPS1 RS1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 ; 7.5 uA
 XPK1 RK1 PC RS1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; cascode, ramp slope free of VDD
 XPI1 TAILG CLKB RK1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; starts the ramp on the rising edge
 XPD1 DUMP1 CLKD RK1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; steers the current away in the low half
@@ -20,7 +20,7 @@ XNF1 TAILG TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XC1 TAILG VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; sets t_f with the tail gate
 
 * replica ramp
-XPS2 RS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; same as XPS1
+XPS2 RS2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 ; same as XPS1
 XPK2 RK2 PC RS2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as XPK1
 XPI2 TREP CLKB RK2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XPI1
 XPD2 DUMP2 CLKD RK2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XPD1
@@ -34,16 +34,19 @@ XND1 VSS TREP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 * trip at a set share of the full tail
 * The replica current crosses the source at about 40% of full, where it still
 * rises fast. Near the end the ramp flattens and the trip would take over 1 ns.
-XPR RR PB VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=2 nf=2 ad=1.6 as=1.6 pd=12.16 ps=12.16 ; 6.9 uA
+XPR RR PB VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=2 nf=2 ad=1.6 as=3.19 pd=0.58 ps=12.16 ; 6.9 uA
 XPRK TRIP PC RR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, keeps the big drain off TRIP
-XTP1 TRIPB TRIP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; trip inverter
-XTN1 TRIPB TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2 ps=2 ; trip inverter
+XTP1 TRIPB TRIP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 ; small, it idles at its threshold
+XTN1 TRIPB TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, it idles at its threshold
 
 * followers hold TRIP near the inverter threshold
 * TRIP then moves a tenth of a volt to flip TRIPB, so its capacitance costs
-* little of the net current.
-XFN VDD TRIPB TRIP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sources the replica's excess after the trip
-XFP VSS TRIPB TRIP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks the source's excess before it
+* little of the net current. TRIPB must still cross the followers' dead zone
+* (Vtn + |Vtp|), which is most of the supply at 1.6 V and -40 C with regular
+* devices, so the followers are lvt. An lvt inverter would be faster again but
+* draws 15 uA more while it idles at its threshold.
+XFN VDD TRIPB TRIP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sources the replica's excess after the trip
+XFP VSS TRIPB TRIP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks the source's excess before it
 
 * STROBE = TRIPB and CLK
 XGP1 STRN TRIPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand
