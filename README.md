@@ -29,12 +29,37 @@ until the next edge.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet). Rows come from CI
+(`make test`, that is `signoff run signoff/addquen.toml`). Worst over the corners
+that the row names, with its place in parentheses.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| function_typical, wrong decisions of 66 | 0 | 0 (tt, vcm 0.1 and 0.5) | met |
+| function, wrong decisions of 66 | 0 | 0 (all four corners) | met |
+| delay, 5 mV overdrive | 3 ns | 2.40 ns (ss_cold) | met on the schematic, extracted not yet run |
+| offset_sigma, 40 samples | 6 mV | 3.97 mV (ss_hot, vcm 0.1) | met |
+| yield, 40 samples at +-25 mV | 0 wrong | 0 (ss_cold, ss_hot) | met |
+| window, sigma error | 25% | 16.0% (tt) | met |
+| power | 300 uW | 289 uW (tt) | met |
+| noise (stretch), estimate from .noise | 0.6 mV | 0.66 mV (ss_hot), 0.60 mV (tt) | missed |
+| delay_2mv (stretch) | 1.5 ns | 2.40 ns (ss_cold), 1.86 ns (tt) | missed |
+| model_delay, testmode_offset, logic and flow rows | | | not built, in `signoff/pending` |
+
+The block benches of the design review (`make review`) give, at tt unless named:
+preamplifier gain 3.4 (4.3 at ss_cold) with its output pole at 0.54 GHz
+(0.46 GHz at ss_hot), ramp t_f 0.93 ns with t_b/t_f 1.14 (2.07 at ss_cold), and a
+latch that never lets Q and QB fall together. `doc/design_review.rst` lists each
+finding with its figure, and `signoff/pending` every open item.
+
+CI took about 3 minutes on 8 cores (wall time of `.ci/run`), of which the
+sign-off run took 170 s.
 
 ## Commands
 
 `make sim` runs the whole-circuit function bench at typical and writes
 `doc/plots/function_tt.png` (INP-INN, CLK and OUT over the first ten cycles).
+The committed plot was made that way, by `benches/plot_function.py`.
 
 `make test` is what CI runs (`.ci/run`): the pytest cases of our measurements,
 then `signoff run` on each configuration in `signoff/`, then the open items of
