@@ -34,7 +34,20 @@ Strobe trip too slow
 Power over the limit
   A full-size replica tail and a 15 uA trip source gave 312 uW at tt
   (``power``). A half-size replica tail with a dummy for the gate load, and a
-  6.9 uA source, give 293 uW.
+  6.9 uA source, gave 293 uW.
+
+Power over the limit again, from an lvt trip inverter
+  Making the trip inverter lvt as well as its followers sped up the strobe at
+  ss_cold, but the inverter idles at its threshold and drew 15 uA more, so
+  power reached 320 uW. The inverter is now a small regular one, and only the
+  followers are lvt. The core's input tail went from 20 to 16 uA to pay for the
+  wider sinks below, which leaves 289 uW.
+
+Sinks too close to the tail
+  Centring the preamplifier tail on 24 uA left the 30 uA sinks at 1.24 times
+  the tail at tt (``preamp_op``), under the 1.25 that the design review asks
+  for. The sinks now carry 32 uA, 1.30 to 1.37 times the tail over corners and
+  common mode.
 
 PMOS reference short of current at ss_cold
   At 1.6 V and -40 C the PMOS reference's gate (PB) sat at 0.22 V, which put
@@ -83,15 +96,18 @@ Preamplifier output pole (DR-2)
   The pole of PO-PON into the core is 0.54 GHz at tt and 0.46 GHz at ss_hot
   (``preamp_ac``), against the 1.3 GHz that the design review asks for. The
   output node carries about 12 fF at 18 kOhm, of which the core's input pair
-  is 6.8 fF, and the fold node about 43 fF at 3.3 kOhm. The window row still
-  holds at tt (19% against 25%), because the measured sigma (0.31 ns) is wider
-  than the plan's 0.22 ns.
+  is about 6.5 fF, and the fold node about 72 fF. The window row still holds
+  at tt (16% against 25%), because the measured sigma (0.31 ns) is wider than
+  the plan's 0.22 ns. Three attempts are recorded with the attempts on the
+  preamplifier pole.
 
 Strobe tracking at ss_cold (DR-6)
   The trip compares the replica tail's current with a fixed share of the
   reference, but the core's conductance crosses zero at a current that falls
-  with temperature (gm/Id rises when cold). At ss_cold t_b/t_f is 2.2, and at
-  tt and ff_cold 1.23 and 1.27, against 1.0 to 1.2 (``ramp``). The delay row
-  still holds at ss_cold (2.6 ns against 3 ns). A trip reference that scales
-  as 1/(mu R^2), from a constant-gm cell with a res_high_po resistor, would
-  track the core.
+  with temperature (gm/Id rises when cold), and the trip comparator is slowest
+  at 1.6 V and -40 C. At ss_cold t_b/t_f is 2.07 against 1.0 to 1.2, while tt,
+  ss_hot and ff_cold give 1.14, 1.07 and 1.15 (``ramp``). The delay row still
+  holds at ss_cold (2.40 ns against 3 ns). A trip reference that scales as
+  1/(mu R^2), from a constant-gm cell with a res_high_po resistor, brought
+  ss_cold to 1.44 for about 10 uA more. The attempts on strobe tracking record
+  each try.
