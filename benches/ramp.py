@@ -1,5 +1,6 @@
 """Ramp timing: t_f from the core's net conductance, t_b to STROBE, and the core at STROBE for 2 mV."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from addquen import circuit, spice, window  # noqa: E402
+from addquen.core_timing import crossing  # noqa: E402
 
 DECK = """
 .param vcm=0.3 vin=0
@@ -29,34 +31,25 @@ wrdata overdrive.txt v(clk) v(xdut.strobe) v(xdut.co) v(xdut.con)
 """
 
 
-def rising(time, signal, level, after):
-    """First time after `after` that the signal rises through the level."""
-    index = np.nonzero((time[:-1] >= after) & (signal[:-1] < level) & (signal[1:] >= level))[0]
-    if index.size == 0:
-        raise RuntimeError(f"no rising crossing of {level:.3g} V after {after * 1e9:.2f} ns")
-    i = index[0]
-    return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
-
-
 def main():
-    vdd = float(spice.os.environ["SIGNOFF_VDD"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     deck = spice.write_deck("ramp", circuit.whole_circuit() + DECK, "* ramp timing")
     spice.run(deck)
     folder = deck.parent
 
     time, values = spice.read_wrdata(folder / "balanced.txt")
     clock, strobe, gm, resistor_current = values.T
-    edge = rising(time, clock, vdd / 2, 20e-9)
+    edge = crossing(time, clock, vdd / 2, after=20e-9)
     r_load = 0.2 / abs(resistor_current[-1])
     near = (time >= edge) & (time <= edge + 4e-9)
-    t_f, crossing = window.tf_from_conductance(time[near], 1 / r_load - gm[near], 1 / r_load)
-    start = crossing - t_f / 2
-    t_b = rising(time, strobe, vdd / 2, edge) - start
+    t_f, zero = window.tf_from_conductance(time[near], 1 / r_load - gm[near], 1 / r_load)
+    start = zero - t_f / 2
+    t_b = crossing(time, strobe, vdd / 2, after=edge) - start
 
     time2, values2 = spice.read_wrdata(folder / "overdrive.txt")
     clock2, strobe2, co, con = values2.T
-    edge2 = rising(time2, clock2, vdd / 2, 20e-9)
-    at_strobe = rising(time2, strobe2, vdd / 2, edge2)
+    edge2 = crossing(time2, clock2, vdd / 2, after=20e-9)
+    at_strobe = crossing(time2, strobe2, vdd / 2, after=edge2)
     differential = np.interp(at_strobe, time2, co - con)
 
     spice.figure("t_f_ns", t_f * 1e9)
