@@ -52,8 +52,8 @@ preamplifier gain 3.4 (4.3 at ss_cold) with its output pole at 0.54 GHz
 latch that never lets Q and QB fall together. `doc/design_review.rst` lists each
 finding with its figure, and `signoff/pending` every open item.
 
-CI took 161 s on 8 cores (wall time printed by `.ci/run` on a clean clone), of
-which the sign-off run took 159 s.
+CI took 168 s on 8 cores (wall time printed by `.ci/run` on a clean clone), of
+which the sign-off run took 166 s.
 
 ## Commands
 
