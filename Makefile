@@ -3,10 +3,14 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/addquen.toml
 SIM := build/signoff/addquen.sim.function/spec/function/tt_vcm_0.1
 
-.PHONY: test sim signoff review review-blocks review-offset review-dr4
+.PHONY: test sim signoff layout review review-blocks review-offset review-dr4 review-offset-range crossings
 include mk/python.mk
 
-test: pytest signoff
+test: pytest layout signoff
+
+# Drawn preamplifier and core, into build/gds (never committed)
+layout:
+	$(PYTHON_EXE) layout/frontend.py build/gds
 
 # Every configuration but the locked limits, then the open items.
 signoff:
@@ -20,21 +24,24 @@ sim:
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) benches/plot_function.py $(SIM)/decisions.txt doc/plots/function_tt.png
 
-# Block benches of the design review, no rows. Each keeps its runs under
+# Block benches of the design review, no rows. bias and preamp_op read device
+# currents inside the drawn preamplifier, so they run on its schematic. Each keeps its runs under
 # build/review/BENCH, and the figures the review reads are listed at the end.
 REVIEW := build/review
 ALL := tt,ss_cold,ss_hot,ff_cold
-FIGURES := nb_v|pb_v|pc_v|ncas_v|vrest_v|reference_ua|preamp_tail_ua|tail_margin_min_v|tail_error_max_pct|sink_ratio_vcm0p[05]|gain_vcm0p[15]|pole_ghz_vcm0p[15]|t_f_ns|t_b_ns|tb_over_tf|core_at_strobe_2mv_mv|both_low|out_changes|wrong_decisions|decision_ns_worst|zero_sense_ns_worst|latch_[a-z_]*
+FIGURES := nb_v|pb_v|pc_v|ncas_v|vrest_v|reference_ua|preamp_tail_ua|tail_margin_min_v|tail_error_max_pct|sink_ratio_vcm0p[05]|gain_vcm0p[15]|pole_ghz_vcm0p[15]|t_f_ns|t_b_ns|tb_over_tf|core_at_strobe_2mv_mv|both_low|out_changes|wrong_decisions|decision_ns_worst|zero_sense_ns_worst|latch_[a-z_]*|(high|low|mean)_ua_[a-z]*|total_u[aw]|[a-z0-9_]*_ff
 review: review-blocks review-offset review-dr4
 
 review-blocks:
-	signoff sim $(CONFIG) bias --corner $(ALL) --out $(REVIEW)/bias
-	signoff sim $(CONFIG) preamp_op --corner ss_cold,ff_cold --out $(REVIEW)/preamp_op
-	signoff sim $(CONFIG) preamp_op --corner ff_cold --at vdd=1.6 --at temp=125 --out $(REVIEW)/preamp_op_ff_hot
+	signoff sim $(CONFIG) bias --corner $(ALL) --schematic --out $(REVIEW)/bias
+	signoff sim $(CONFIG) preamp_op --corner ss_cold,ff_cold --schematic --out $(REVIEW)/preamp_op
+	signoff sim $(CONFIG) preamp_op --corner ff_cold --at vdd=1.6 --at temp=125 --schematic --out $(REVIEW)/preamp_op_ff_hot
 	signoff sim $(CONFIG) preamp_ac --corner $(ALL) --out $(REVIEW)/preamp_ac
 	signoff sim $(CONFIG) ramp --corner $(ALL) --out $(REVIEW)/ramp
 	signoff sim $(CONFIG) core_latch --corner tt,ss_cold,ff_cold --out $(REVIEW)/core_latch
 	signoff sim $(CONFIG) latch --corner tt --out $(REVIEW)/latch
+	signoff sim $(CONFIG) power_blocks --corner tt --out $(REVIEW)/power_blocks
+	signoff sim $(CONFIG) core_caps --corner tt --schematic --out $(REVIEW)/core_caps
 	@for log in $(REVIEW)/*/spec/*/*/run.log $(REVIEW)/*/spec/*/*/command.log; do \
 	  [ -f $$log ] || continue; \
 	  echo "$$log" | sed 's|$(REVIEW)/||; s|/spec/.*/\([^/]*\)/[a-z]*.log| \1|'; \
@@ -52,3 +59,25 @@ review-dr4:
 	tar --exclude=./build --exclude=./.git -cf - . | tar -C $(REVIEW)/dr4 -xf -
 	cd $(REVIEW)/dr4 && patch -p1 < benches/variants/preamp_tail_high.patch
 	cd $(REVIEW)/dr4 && signoff sim $(CONFIG) function --corner tt,ss_cold,ss_hot,ff_cold
+
+# The offset search with 25 mV added at the input, beyond its range, must
+# print no offset_mv, so the run fails and both logs say why.
+review-offset-range:
+	! signoff sim $(CONFIG) offset --corner tt --samples 2 --at vcm=0.3 --at vos=0.025 --out $(REVIEW)/offset_range
+	test $$(grep -l "beyond the +-20 mV search range" $(REVIEW)/offset_range/spec/offset/*/run.log | wc -l) -eq 2
+
+# Each block's shortest bench and the whole-circuit function and delay, once at
+# the crossings of process, supply, temperature and passives. Kept out of CI.
+CROSSINGS := ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
+# bias and preamp_op read device currents inside the drawn preamplifier, which
+# only the schematic has, so they run on it.
+# Every bench runs even after one fails, and the target fails at the end.
+crossings:
+	@failed=""; \
+	for bench in bias preamp_op; do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --schematic --out build/crossings/$$bench || failed="$$failed $$bench"; \
+	done; \
+	for bench in preamp_ac ramp core_latch latch function delay; do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: failed in$$failed"; exit 1; fi

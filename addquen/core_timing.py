@@ -7,10 +7,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from addquen import checks, circuit, spice, window
+from addquen import checks, circuit, conductance, spice, window
 
 BLOCKS = ("addquen_bias", "addquen_preamp", "addquen_core", "addquen_ramp", "addquen_latch")
-GM_PROBE = "@m.xcore.{}.msky130_fd_pr__nfet_01v8[gm]"
 
 # The sense stage kicks the core by 10 to 20 mV while it resolves, so growth is
 # fitted on the core's own swing once dp and dn are apart, from 30 to 100 mV. Where
@@ -22,6 +21,8 @@ GROWTH_CHARGES = (1e-18, 1e-19, 1e-20)
 GROWTH_POSITION = 2.6e-9
 LINEAR_LIMIT = 0.01
 STOP = 7e-9
+RAMP_SPAN = 3e-9
+FLAT_TAIL = 0.25
 
 BLOCK_CIRCUIT = """
 .param vcm=0.3 charge=0 position=100n
@@ -39,9 +40,16 @@ IREF VDD IREF 10u
 XBIAS VDD VSS IREF NCAS PB PC VREST addquen_bias
 XPRE VDD VSS INP INN PO PON IREF NCAS PB addquen_preamp
 XCORE VDD VSS PO PON CO CON TAILG IREF addquen_core
-XRAMP VDD VSS CLK TAILG STROBE PB PC VREST addquen_ramp
+XRAMP VDD VSS CLK TAILG STROBE PB PC VREST IREF addquen_ramp
 XLATCH VDD VSS CO CON STROBE OUT addquen_latch
 COUT OUT VSS 20f
+
+* wires between blocks, as in the analog top
+CWPO PO VSS 2f
+CWPON PON VSS 2f
+CWCO CO VSS 2f
+CWCON CON VSS 2f
+CWTAILG TAILG VSS 2f
 
 * load resistor alone, for R on this netlist
 XRT VDD RT VSS sky130_fd_pr__res_high_po w=0.69 l=20
@@ -63,8 +71,7 @@ IPON PON VSS PULSE(0 {charge/4p} {position} 2p 2p 2p 40n)
 .ic v(xlatch.q)=0 v(xlatch.qb)={vdd}
 """
 
-TIMING_VECTORS = ("v(clk) v(strobe) v(co) v(con) v(xlatch.dp) v(xlatch.dn) "
-                  + GM_PROBE.format("xnx1") + " " + GM_PROBE.format("xnx2") + " i(vrt)")
+TIMING_VECTORS = "v(clk) v(strobe) v(co) v(con) v(xlatch.dp) v(xlatch.dn) v(tailg) v(xcore.ct) i(vrt)"
 GROWTH_VECTORS = "v(co) v(con) v(xlatch.dp) v(xlatch.dn)"
 
 
@@ -77,6 +84,8 @@ class Timing:
     crossing: float
     tau0: float
     gain: float
+    tau0_growth: float
+    g_growth_over_g0: float
 
 
 def includes():
@@ -89,7 +98,7 @@ def includes():
         cells = circuit.kit_cells()
     except RuntimeError as error:
         raise spice.SpiceError(str(error)) from error
-    netlist = spice.environment_path("SIGNOFF_NETLIST").read_text()
+    netlist = conductance.netlist_text(spice.environment_path("SIGNOFF_NETLIST"))
     present = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.I | re.M)}
     if missing := [block for block in BLOCKS if block not in present]:
         raise spice.SpiceError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}: list every block in the bench's cell")
@@ -114,17 +123,6 @@ def load_resistance(voltage, current):
     if not (math.isfinite(voltage) and math.isfinite(current) and voltage > 0 and current != 0):
         raise ValueError(f"bad resistor probe: {voltage} V, {current} A")
     return voltage / abs(current)
-
-
-def ramp_timing(time, gm, r_load, edge, span=3e-9):
-    """t_f and the zero crossing of G = 1/R - gm within span after the clock edge."""
-    time, gm = checks.pair("time", time, "gm", gm, minimum=3)
-    if not (r_load > 0 and math.isfinite(r_load)):
-        raise ValueError(f"load resistance must be positive and finite, got {r_load}")
-    near = (time >= edge) & (time <= edge + span)
-    if np.count_nonzero(near) < 3:
-        raise ValueError("no samples of gm after the clock edge")
-    return window.tf_from_conductance(time[near], 1.0 / r_load - gm[near], 1.0 / r_load)
 
 
 def resolved(time, first, second, level, after):
@@ -162,6 +160,55 @@ def pick_growth(candidates, low=GROWTH_LOW, high=GROWTH_HIGH):
     return max(usable)[1]
 
 
+def conductance_at(time, tailg, grid_tailg, grid_conductance, at, flat=FLAT_TAIL):
+    """G at time `at`, from the static sweep at the TAILG of that moment.
+
+    The static sweep holds only where TAILG has nearly stopped moving, because
+    the pair's source lags a fast ramp, so the local slope of TAILG must be
+    under `flat` times its largest slope.
+    """
+    time, tailg = checks.pair("time", time, "tailg", tailg, minimum=3)
+    checks.increasing("time", time)
+    grid_tailg, grid_conductance = checks.pair("grid_tailg", grid_tailg,
+                                               "grid_conductance", grid_conductance, minimum=2)
+    checks.increasing("grid_tailg", grid_tailg)
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f"{at:.4g} s is outside the waveform")
+    slope = np.gradient(tailg, time)
+    local = float(np.interp(at, time, slope))
+    if abs(local) > flat * np.max(np.abs(slope)):
+        raise ValueError(f"TAILG still moves at {at:.4g} s ({local:.3g} V/s), "
+                         "so its static conductance does not hold there")
+    level = float(np.interp(at, time, tailg))
+    if not grid_tailg[0] <= level <= grid_tailg[-1]:
+        raise ValueError(f"TAILG {level:.4g} V is outside the sweep")
+    return float(np.interp(level, grid_tailg, grid_conductance))
+
+
+def referred_tau0(tau0_growth, g_growth, g0):
+    """tau0 = C/g0 from the growth time constant C/|G| where G was g_growth.
+
+    t_f is taken against g0 = 1/R, so tau0 must be too: their product is then
+    2C over the slope of G at the crossing, whichever G the growth was fitted at.
+    """
+    for label, value in (("tau0_growth", tau0_growth), ("g0", g0)):
+        if not (value > 0 and math.isfinite(value)):
+            raise ValueError(f"{label} must be positive and finite, got {value}")
+    if not (math.isfinite(g_growth) and g_growth < 0):
+        raise ValueError(f"G where the growth was fitted is {g_growth:.3g} S: the core was not regenerating")
+    return tau0_growth * abs(g_growth) / g0
+
+
+def growth_middle(time, response, start, low=GROWTH_LOW, high=GROWTH_HIGH):
+    """Time after start at which |response| passes sqrt(low*high), mid-way through the fit."""
+    time, response = checks.pair("time", time, "response", response, minimum=3)
+    middle = math.sqrt(low * high)
+    later = np.nonzero((time >= start) & (np.abs(response) >= middle))[0]
+    if later.size == 0:
+        raise ValueError(f"|v| never reaches {middle * 1e3:.3g} mV after {start:.3g} s")
+    return float(time[later[0]])
+
+
 def timing_deck(name):
     lines = [
         ".control",
@@ -188,11 +235,12 @@ def measure(name="timing"):
     time, values = spice.read_wrdata(folder / f"{name}_base.txt")
     if values.shape[1] != 9:
         raise ValueError(f"{name}_base.txt: expected 9 vectors, found {values.shape[1]}")
-    clock, strobe, co, con, _, _, gm, _, current = values.T
+    clock, strobe, co, con, _, _, tailg, source, current = values.T
     edge = crossing(time, clock, vdd / 2)
     strobe_time = crossing(time, strobe, vdd / 2, edge)
     r_load = load_resistance(0.2, current[-1])
-    t_f, zero = ramp_timing(time, gm, r_load, edge)
+    ramp = conductance.measure(f"{name}_sweep", time, tailg, co, con, source,
+                               edge, 1.0 / r_load, RAMP_SPAN)
     rest = float(np.interp(strobe_time, time, co - con))
 
     # the core's own swing in each charged run, from the sense stage's resolution on
@@ -216,7 +264,12 @@ def measure(name="timing"):
         raise ValueError(f"every test charge gives over {LINEAR_LIMIT * 1e3:.3g} mV at the strobe")
     gain = responses[linear[0]] / GROWTH_CHARGES[linear[0]]
 
+    # growth time constant, referred to g0 through G where it was fitted
     run_time, differential, start = runs[pick_growth(candidates)]
-    tau0 = growth_tau0(run_time, differential, start)
-    return Timing(edge=edge, strobe=strobe_time, r_load=r_load, t_f=t_f, crossing=zero,
-                  tau0=tau0, gain=float(gain))
+    tau0_growth = growth_tau0(run_time, differential, start)
+    middle = growth_middle(run_time, differential, start)
+    g_growth = conductance_at(time, tailg, ramp.sweep.tailg, ramp.sweep.conductance, middle)
+    tau0 = referred_tau0(tau0_growth, g_growth, 1.0 / r_load)
+    return Timing(edge=edge, strobe=strobe_time, r_load=r_load, t_f=ramp.t_f,
+                  crossing=ramp.crossing, tau0=tau0, gain=float(gain),
+                  tau0_growth=tau0_growth, g_growth_over_g0=g_growth * r_load)

@@ -120,7 +120,7 @@ def tf_from_conductance(time, conductance, g0):
     """Ramp time t_f and zero-crossing time from the core's net conductance G(t).
 
     t_f is the time the straight line fitted through the crossing takes from +g0
-    to -g0. Pass G = g0 - gm when the cross-coupled pair's gm is what was probed.
+    to -g0.
     """
     time, conductance = checks.pair("time", time, "conductance", conductance, minimum=3)
     checks.increasing("time", time)

@@ -16,7 +16,7 @@ RN SN INN 1k
 XBIAS VDD VSS IREF NCAS PB PC VREST addquen_bias
 XPRE VDD VSS INP INN PO PON IREF NCAS PB addquen_preamp
 XCORE VDD VSS PO PON CO CON TAILG IREF addquen_core
-XRAMP VDD VSS CLK TAILG STROBE PB PC VREST addquen_ramp
+XRAMP VDD VSS CLK TAILG STROBE PB PC VREST IREF addquen_ramp
 XLATCH VDD VSS CO CON STROBE OUT addquen_latch
 COUT OUT VSS 20f
 

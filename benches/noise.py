@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import core_timing, noise, spice, window  # noqa: E402
+from addquen import conductance, core_timing, noise, spice, window  # noqa: E402
 
 PROBE_CURRENT = 1e-6
 
@@ -49,6 +49,7 @@ wrdata noise_resistor.txt onoise_spectrum
 
 def main():
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    print(conductance.netlist_line())
     timing = core_timing.measure("noise_timing")
     sigma = window.sigma_theory(timing.t_f, timing.tau0)
 
@@ -82,6 +83,8 @@ def main():
     spice.figure("sigma_ns", sigma * 1e9)
     spice.figure("t_f_ns", timing.t_f * 1e9)
     spice.figure("tau0_ns", timing.tau0 * 1e9)
+    spice.figure("tau0_growth_ns", timing.tau0_growth * 1e9)
+    spice.figure("g_growth_over_g0", timing.g_growth_over_g0)
 
 
 if __name__ == "__main__":

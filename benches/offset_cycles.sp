@@ -2,11 +2,12 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/addquen.spice
 .include benches/drive.inc
-.param vcm=0.3 vin=0
+.param vcm=0.3 vin=0 vos=0
 .param mc_mm_switch=1
 
-VSP SP 0 {vcm+vin/2}
-VSN SN 0 {vcm-vin/2}
+* vos adds a known offset at the input, to show a search that runs out of range
+VSP SP 0 {vcm+(vin+vos)/2}
+VSN SN 0 {vcm-(vin+vos)/2}
 
 * The plain search that the one-edge search is checked against: every step
 * runs three decisions at the same input and keeps the last.
@@ -28,7 +29,15 @@ while step < 14
   end
   let step = step + 1
 end
-let offset_mv = 1000 * (low + high) / 2
-print offset_mv
+
+* A search that stayed against either end found no crossing inside the range,
+* so it prints no offset and the row fails.
+let final_step = 0.04 / 2^14
+if (low lt -0.02 + final_step) | (high gt 0.02 - final_step)
+  echo "offset beyond the +-20 mV search range, no offset_mv"
+else
+  let offset_mv = 1000 * (low + high) / 2
+  print offset_mv
+end
 .endc
 .end

@@ -24,9 +24,16 @@ RN SN INN 1k
 XBIAS VDD VSS IREF NCAS PB PC VREST addquen_bias
 XPRE VDD VSS INP INN PO PON IREF NCAS PB addquen_preamp
 XCORE VDD VSS PO PON CO CON TAILG IREF addquen_core
-XRAMP VDD VSS CLK TAILG STROBE PB PC VREST addquen_ramp
+XRAMP VDD VSS CLK TAILG STROBE PB PC VREST IREF addquen_ramp
 XLATCH VDD VSS CO CON STROBE OUT addquen_latch
 COUT OUT VSS 20f
+
+* wires between blocks, as in the analog top
+CWPO PO VSS 2f
+CWPON PON VSS 2f
+CWCO CO VSS 2f
+CWCON CON VSS 2f
+CWTAILG TAILG VSS 2f
 
 .control
 set num_threads=1

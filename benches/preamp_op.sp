@@ -32,8 +32,8 @@ dc VCM 0 0.5 0.1
 let tail_sd = v(vdd) - v(xpre.tail)
 let tail_vdsat = abs(@m.xpre.xpt.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_current = abs(@m.xpre.xpt.msky130_fd_pr__pfet_01v8[id])
-* 24 uA nominal, and 2.4 times the bias bank's PMOS reference diode
-let mirror_current = 2.4*abs(@m.xbias.xp0.msky130_fd_pr__pfet_01v8[id])
+* 24 uA nominal, and 4.8 times the bias bank's PMOS reference diode
+let mirror_current = 4.8*abs(@m.xbias.xp0.msky130_fd_pr__pfet_01v8[id])
 let sink_current = (abs(@m.xpre.xns1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xpre.xns2.msky130_fd_pr__nfet_01v8[id]))/2
 let sink_vdsat = @m.xpre.xns1.msky130_fd_pr__nfet_01v8[vdsat]
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import core_timing, spice, window  # noqa: E402
+from addquen import conductance, core_timing, spice, window  # noqa: E402
 
 POSITIONS = 30
 TARGET = 5e-3
@@ -36,6 +36,7 @@ def differential_at(path, at):
 
 
 def main():
+    print(conductance.netlist_line())
     timing = core_timing.measure("window_timing")
 
     # charge for about 5 mV at the strobe, well inside the core's linear range
@@ -81,6 +82,8 @@ def main():
     spice.figure("sigma_theory_ns", theory * 1e9)
     spice.figure("t_f_ns", timing.t_f * 1e9)
     spice.figure("tau0_ns", timing.tau0 * 1e9)
+    spice.figure("tau0_growth_ns", timing.tau0_growth * 1e9)
+    spice.figure("g_growth_over_g0", timing.g_growth_over_g0)
     spice.figure("centre_after_crossing_ns", (fit.centre - timing.crossing) * 1e9)
     spice.figure("peak_response_mv", fit.amplitude * 1e3)
 

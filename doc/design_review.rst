@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation.
 The review showed seven faults, each with a failing case, and the plan carries
 every fix. This table keeps each finding with the test or run that covers it
-and the figure that run gives on this design. Figures are from the schematic.
+and the figure that run gives on this design. Figures are from the schematic
+unless they say extracted.
 Block benches run through ``make review`` (``signoff sim`` on one bench at the
 named corners, kept under ``build/review/``). Rows of the specification run in
 CI through ``signoff run signoff/addquen.toml``.
@@ -39,8 +40,9 @@ CI through ``signoff run signoff/addquen.toml``.
      - ``preamp_ac`` at tt and ss_hot (``make review-blocks``); the window
        row at tt (CI); ``tests/test_window.py`` reads the 0.53 ns case as
        +78% within 5 points.
-     - Pole 0.54 GHz at tt and 0.46 GHz at ss_hot, short of 1.3 GHz. The
-       window row holds. See the attempts on the preamplifier pole.
+     - Pole 0.37 GHz at tt and 0.30 GHz at ss_hot on the extraction (0.54
+       and 0.46 GHz on the first schematic), short of 1.3 GHz. The window row
+       holds at 18%. See the attempts on the preamplifier pole.
    * - DR-3
      - An NMOS SR latch on the core nodes cannot decode them and loses its
        hold when the core quenches.
@@ -76,9 +78,10 @@ CI through ``signoff run signoff/addquen.toml``.
      - STROBE from a replica ramp, tripped by a replica tail current.
      - ``ramp`` at all four corners (``make review-blocks``); the delay_2mv
        row (CI).
-     - t_b/t_f 1.14 at tt, 1.07 at ss_hot, 1.15 at ff_cold, 2.07 at ss_cold,
-       so ss_cold misses 1.0 to 1.2 (open). Core differential at STROBE for
-       2 mV at ss_hot 119 mV. See the attempts on strobe tracking.
+     - t_b/t_f 1.13 at tt, 1.08 at ss_hot, 1.16 at ff_cold, 1.85 at ss_cold
+       (extracted), so ss_cold misses 1.0 to 1.3 (open). Core differential at
+       STROBE for 2 mV at ss_hot 169 mV on the schematic, 43 mV extracted,
+       where tau0 is 1.8 times as long. See the attempts on strobe tracking.
    * - DR-7
      - A bisection of whole-circuit transients takes most of CI's time.
      - medium
@@ -89,10 +92,115 @@ CI through ``signoff run signoff/addquen.toml``.
      - The two searches agree within 0.039 mV on all three samples (limit
        0.05 mV). One search step takes about 0.3 s against 1.4 s.
 
+Power, strobe and drawn front end
+---------------------------------
+
+The first cut met every row but left thin margins, so it was reviewed again
+before the preamplifier and core were drawn. The new strobe scheme (the
+replica tail on TAILG, a trip inverter powered in the high half) then had a
+review of its own by a reviewer with no part in it, who worked its failing
+cases on scratch decks. The crossings of ``doc/crossings.rst`` came last.
+Figures are on the preamplifier and core extracted, with the other blocks on
+their schematic, unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 24 22 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - Power 289 uW at tt leaves 4% to the 300 uW row before any wiring is
+       added. The ramp and strobe take 38.7 uA, 31 uA of it in the low half
+       where they do nothing.
+     - medium
+     - The replica tail sits on TAILG and the second ramp is gone. The trip
+       inverter is lvt and powered only while CLK is high, and TRIP falls to
+       ground after the trip. The bias bank runs at half current.
+     - ``power`` (CI); ``power_blocks`` (``make review-blocks``)
+     - 239 uW at tt. Ramp and strobe 21.8 uA (27.4 high, 16.2 low), bias
+       10.4 uA.
+   * - Strobe late at ss_cold: t_b/t_f 2.17 against 1.0 to 1.3, so the core
+       waits about 0.4 ns at full swing.
+     - medium
+     - Attempt 4 on strobe tracking. The trip inverter has gain at 1.6 V and
+       -40 C. The replica's excess current still grows slowly there.
+     - ``ramp`` at four corners (``make review-blocks``)
+     - 1.85 at ss_cold, 1.08 to 1.16 elsewhere. Open, in
+       ``signoff/pending``.
+   * - STROBE fires 0.40 ns after the clock edge at fs, 1.6 V, 125 C,
+       before the ramp has started. TRIP rested at the follower's VSG
+       (0.38 V), below the trip inverter's threshold, so the inverter read
+       it as tripped when it powered up.
+     - high
+     - The follower's drain is opened in the low half (``XFF``), so TRIP
+       rests high and the loop settles from above.
+     - Scratch decks at fs and ff, 125 C, both supplies; ``ramp`` at the
+       crossings (``make crossings``)
+     - STROBE 1.58 ns after the edge at fs_hot. No strobe before the zero
+       crossing of G at any crossing.
+   * - t_b/t_f rose to 1.23 at tt and ff_cold with the 8.4 uA trip source.
+     - low
+     - Trip source 7.5 uA.
+     - ``ramp`` (schematic)
+     - 1.22 at tt, 1.26 at ff_cold.
+   * - A sample whose offset lies beyond +-20 mV would read as 20 mV.
+     - medium
+     - A search that ends within one step of either end prints no
+       ``offset_mv``, so the row fails.
+     - ``make review-offset-range``: the offset search with 25 mV added at
+       the input
+     - Both samples print no ``offset_mv`` and say why. The 160 samples of
+       CI lie within +-13 mV.
+   * - The core carries 21 fF per node, twice the plan's, and drawing adds
+       more.
+     - low
+     - Listed by device (datasheet). Halving the sense stage's pair took
+       2 fF off but slowed the delay row from 2.27 to 2.30 ns, so it was not
+       kept.
+     - ``core_caps`` (``make review-blocks``, schematic)
+     - 21.0 fF at tt, schematic. tau0 0.24 ns on the schematic and 0.43 ns
+       extracted, after the wiring on CO was cut from 11.8 to 7.7 fF.
+   * - The first drawn core gave the whole circuit a systematic offset of
+       0.43 to 0.71 mV, from unequal couplings of ct, cs and NB into the two
+       sides (CO-ct 1.19 against 0.81 fF, PO-ct 0.81 against 0.01 fF).
+     - high
+     - The core is drawn as an exact mirror image, with ct and cs on the
+       axis and one crossover for each output pair.
+     - An offset search with no mismatch on the extraction (scratch run)
+     - Under 0.014 mV at tt and ss_cold. Every coupling pair equal within
+       3.2%.
+   * - The preamplifier's pole into the core is 0.37 GHz at tt and 0.30 GHz
+       at ss_hot once drawn (0.54 and 0.46 GHz on the first schematic).
+     - medium
+     - Fold-node straps thinned, which took FN from 17.9 to 13.3 fF. The
+       pole is set by the load resistors and the output node.
+     - ``preamp_ac`` at four corners
+     - Open (DR-2), in ``signoff/pending``. The window row holds at 18%.
+   * - The window's theory sigma used t_f against 1/R but tau0 from growth
+       at -1.2 to -1.3 times 1/R, so it read 10 to 15 points wide.
+     - medium
+     - tau0 is referred to 1/R through the conductance where the growth was
+       fitted.
+     - ``window`` (CI); ``tests/test_core_timing.py``
+     - 18.3% at tt, limit 25%.
+   * - At 0.1 V common mode, hot with fast NMOS, the preamplifier's input
+       pair leaves saturation as the fold nodes rise to 0.45 V.
+     - medium
+     - NCAS lowered again after the bias bank change (XNCAS l=9). A cascode
+       bias that follows the sinks' Vdsat is the real fix.
+     - ``preamp_ac`` at the crossings (``make crossings``)
+     - Gain 1.94 at fs_hot, 2.83 at ff_hot_low (1.60 at fs_hot before this
+       change). Open, in ``signoff/pending``. The function and delay rows
+       hold at every crossing.
+
 Self-biased blocks and feedback
 -------------------------------
 
 The bias bank is driven by the 10 uA reference into IREF and has no
 self-biased loop, so it needs no start-up circuit. No block has a feedback
-amplifier. The trip comparator's followers close a local loop around one
-inverter, and the ``ramp`` bench shows it settling on every edge.
+amplifier. The trip comparator's follower closes a local loop around the trip
+inverter while CLK is high, and the ``ramp`` bench shows it settling on every
+edge at every corner and crossing.

@@ -89,25 +89,112 @@ Wrong decisions from a coarse time step
   ff_cold that a 20 ps step does not. Every whole-circuit deck now limits the
   step to 20 ps.
 
+Bias bank at half current read low
+  Halving the PMOS reference branch with a copy XN1 of half the width put
+  every PB mirror 9 to 15% low at tt, because the narrow copy carries more
+  than half of XN0's current and the single-finger reference is denser than
+  its mirrors. XN1 now keeps XN0's width at twice the length (8.5 um), and XP0
+  is one 8 um finger like the mirrors' fingers. The preamplifier tail is then
+  within 3.1% of 24 uA at every corner (``preamp_op``, ``bias``).
+
+Precharged trip node too slow
+  A TRIP node precharged to VDD and discharged by the replica tail against the
+  trip source fired STROBE 3 to 4 ns after the edge. Near VDD the source is in
+  triode, so its current rises as TRIP falls and its large drain capacitance
+  rides on TRIP. The trip node is held near the inverter threshold by a
+  follower instead.
+
+Current-limited trip inverter fired at the edge
+  A trip inverter with a current-limited footer idles with its input high, so
+  TRIPB sat near the nand's threshold at ff_cold and STROBE rose at the clock
+  edge. The inverter is instead powered through a header only while CLK is
+  high.
+
+Trip inverter without gain at ss_cold
+  With a regular or a balanced lvt trip inverter, the follower held TRIP
+  (0.86 V) above the inverter threshold at 1.6 V and -40 C, so TRIPB sat at
+  ground and the loop had no gain. TRIP then had to fall 0.4 V on the
+  replica's small excess current before anything moved. The inverter now has
+  a strong lvt PMOS and a weak NMOS, and the follower is three times wider, so
+  TRIPB idles above ground at every corner.
+
+Trimming the sense stage did not pay
+  Halving the sense stage's input pair took about 2 fF off CO, but the sense
+  stage then resolved more slowly and the delay row rose from 2.27 to 2.30 ns
+  at ss_hot (``delay``). The pair was left as it was. The capacitance on CO by
+  device is in the datasheet.
+
+Offset search reading its own bound
+  A sample whose offset lay beyond +-20 mV would have been read as 20 mV. The
+  search now prints no ``offset_mv`` when it ends within one step of either
+  end, so the row fails. ``make review-offset-range`` shows it with 25 mV added
+  at the input.
+
+t_f from TAILG read long
+  Mapping the core's DC conductance through TAILG read t_f 21 to 34% long,
+  because the cross pair's common source has to fall about 130 mV during the
+  ramp and that charge comes out of the tail current. The conductance is now
+  mapped through the cross pair's gate-source voltage, which leaves t_f within
+  5.4% of the gm-based figure (``ramp``, worst at ss_cold).
+
+STROBE at the clock edge at fs, 125 C
+  With the follower's drain on ground, TRIP rested at the follower's VSG
+  (0.38 V at fs, 1.6 V, 125 C) while CLK was low, below the trip inverter's
+  threshold. When the inverter powered up at the rising edge it read TRIP as
+  tripped, and STROBE came 0.40 ns after the edge, before the ramp, with
+  15 mV on the core. The follower's drain is now opened in the low half
+  (``XFF``), so TRIP rests high and settles from above after the edge. STROBE
+  then comes 1.58 ns after the edge there (scratch deck, schematic).
+
+Systematic offset of the first drawn core
+  The first core layout gave the whole circuit 0.43 to 0.71 mV of offset with
+  no mismatch, against 0.001 mV on the schematic. ct, cs and NB coupled
+  unequally into the two sides (CO-ct 1.19 against 0.81 fF, PO-ct 0.81
+  against 0.01 fF, PON-cs 1.12 against 0.11 fF), and they all move at the
+  edge. The core is now an exact mirror image about its centre line, with ct
+  and cs on the axis, and the offset is 0.001 mV (extracted, tt and ss_cold).
+
+Window theory mixed two conductances
+  The window bench compared the fitted sigma with sqrt(t_f tau0/2), where t_f
+  was taken against g0 = 1/R but tau0 came from growth where G was already
+  1.2 to 1.3 times g0 in magnitude. The theory sigma then read about 10%
+  narrow, and the row 29% on the schematic once the strobe moved later. tau0
+  is now referred to g0 through the conductance at the time of the growth fit
+  (``window``, 13.6% on the schematic, 18.3% extracted at tt).
+
 Open
 ----
 
 Preamplifier output pole (DR-2)
-  The pole of PO-PON into the core is 0.54 GHz at tt and 0.46 GHz at ss_hot
-  (``preamp_ac``), against the 1.3 GHz that the design review asks for. The
-  output node carries about 12 fF at 18 kOhm, of which the core's input pair
-  is about 6.5 fF, and the fold node about 72 fF. The window row still holds
-  at tt (16% against 25%), because the measured sigma (0.31 ns) is wider than
-  the plan's 0.22 ns. Three attempts are recorded with the attempts on the
-  preamplifier pole.
+  The pole of PO-PON into the core is 0.37 GHz at tt and 0.30 GHz at ss_hot
+  on the extraction (``preamp_ac``), against the 1.3 GHz that the design
+  review asks for. Drawing the fold nodes added about 11 fF each, and the pole
+  is set mostly by the 18 kOhm loads against the output node. The window row
+  holds at 18% (extracted, tt). Three attempts are recorded with the attempts
+  on the preamplifier pole.
 
 Strobe tracking at ss_cold (DR-6)
-  The trip compares the replica tail's current with a fixed share of the
-  reference, but the core's conductance crosses zero at a current that falls
-  with temperature (gm/Id rises when cold), and the trip comparator is slowest
-  at 1.6 V and -40 C. At ss_cold t_b/t_f is 2.07 against 1.0 to 1.2, while tt,
-  ss_hot and ff_cold give 1.14, 1.07 and 1.15 (``ramp``). The delay row still
-  holds at ss_cold (2.40 ns against 3 ns). A trip reference that scales as
-  1/(mu R^2), from a constant-gm cell with a res_high_po resistor, brought
-  ss_cold to 1.44 for about 10 uA more. The attempts on strobe tracking record
-  each try.
+  At ss_cold t_b/t_f is 1.85 on the extraction against 1.0 to 1.3, while tt,
+  ss_hot and ff_cold give 1.13, 1.08 and 1.16 (``ramp``). The trip itself
+  comes 0.15 ns after G crosses zero, but the replica's excess current grows
+  slowly there and TRIP takes the rest. The delay row holds at ss_cold
+  (2.32 ns against 3 ns). Four attempts are recorded with the attempts on
+  strobe tracking.
+
+Core node capacitance after drawing
+  tau0 = R C is 0.43 ns on the extraction against 0.24 ns on the schematic.
+  The first drawn core added about 12 fF of wiring on each output, 4.4 fF of
+  it between CO and CON, which counts twice for the differential signal.
+  Shorter inner trunks, li-only drain strips and a smaller crossover brought
+  the wiring to 7.7 fF (CO-CON 2.4 fF) and tau0 from 0.49 to 0.43 ns. Most of
+  what is left is the quads' edge dummies, whose gate, source and drain sit on
+  CO or CON and add about 8 fF per node (an AC test on the extraction). Dummies
+  tied to VSS behind a diffusion break would take tau0 near 0.35 ns, and would
+  change the quads' matching, so they were left for the next layout pass. The
+  core holds 43 mV at STROBE for 2 mV at tt (``ramp``), and the sense stage
+  does the rest.
+
+Preamplifier gain hot at 0.1 V common mode
+  At fs, 1.6 V, 125 C the gain at 0.1 V common mode is 1.94, and 2.83 at ff
+  (``make crossings``). The fold nodes rise to 0.45 V hot and the input pair
+  leaves saturation. Every crossing still meets the function and delay rows.

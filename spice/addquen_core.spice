@@ -15,8 +15,4 @@ XNX1 CO CON CT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=
 XNX2 CON CO CT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matched to XNX1
 XNT CT TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4x the ramp's clamp diode, 30 uA full
 
-* estimated wire loads
-cw_co CO VSS 1.5f
-cw_con CON VSS 1.5f
-cw_tailg TAILG VSS 1f
 .ends addquen_core

@@ -22,9 +22,4 @@ XNC2 PO NCAS FP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XR1 VDD PON VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; 18 kOhm, gain near 3.3
 XR2 VDD PO VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; matched to XR1
 
-* estimated wire loads
-cw_fn FN VSS 2f
-cw_fp FP VSS 2f
-cw_po PO VSS 1f
-cw_pon PON VSS 1f
 .ends addquen_preamp

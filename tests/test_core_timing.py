@@ -4,8 +4,7 @@ import numpy as np
 import pytest
 
 from addquen import circuit, core_timing, spice
-from addquen.core_timing import (
-    crossing, growth_tau0, load_resistance, pick_growth, ramp_timing, resolved)
+from addquen.core_timing import crossing, growth_tau0, load_resistance, pick_growth, resolved
 
 NS = 1e-9
 PS = 1e-12
@@ -52,42 +51,12 @@ def test_load_resistance():
             load_resistance(volts, amps)
 
 
-# tail ramp
+# transient vectors
 
-def ramp_gm(time, start, t_f):
-    # gm of one cross-coupled device rising from 0 to 2/R over t_f, so G falls +g0 to -g0
-    return np.clip((time - start) / t_f, 0.0, 1.0) * 2.0 / R_LOAD
-
-
-@pytest.mark.parametrize("t_f", [0.5 * NS, 1.0 * NS])
-def test_ramp_known_answer(t_f):
-    time = grid()
-    edge = 2 * NS
-    found, zero = ramp_timing(time, ramp_gm(time, edge + 0.4 * NS, t_f), R_LOAD, edge)
-    assert found == pytest.approx(t_f, rel=0.01)
-    assert zero == pytest.approx(edge + 0.4 * NS + t_f / 2, abs=2 * PS)
-
-
-def test_ramp_ignores_the_cycle_before():
-    # a full tail left over before the edge must not be taken for the ramp
-    time = grid()
-    edge = 2 * NS
-    gm = ramp_gm(time, edge + 0.4 * NS, 1 * NS) + ramp_gm(time, 0.2 * NS, 0.3 * NS) * (time < 1 * NS)
-    found, _ = ramp_timing(time, gm, R_LOAD, edge)
-    assert found == pytest.approx(1 * NS, rel=0.01)
-
-
-def test_ramp_garbled():
-    time = grid()
-    gm = ramp_gm(time, 2.4 * NS, 1 * NS)
-    with pytest.raises(ValueError):
-        ramp_timing(time, gm, 0.0, 2 * NS)
-    with pytest.raises(ValueError):
-        ramp_timing(time, gm[:-5], R_LOAD, 2 * NS)
-    with pytest.raises(ValueError):
-        ramp_timing(time, gm, R_LOAD, 10 * NS)
-    with pytest.raises(ValueError):
-        ramp_timing(time, np.zeros_like(time), R_LOAD, 2 * NS)
+def test_timing_vectors_hold_the_ramp_state():
+    names = core_timing.TIMING_VECTORS.split()
+    assert "v(tailg)" in names and "v(xcore.ct)" in names
+    assert len(names) == 9 and not any(name.startswith("@") for name in names)
 
 
 # growth at full tail
@@ -179,6 +148,23 @@ def test_includes_needs_every_block(tmp_path, monkeypatch):
     assert len(lines) == 1 and str(cells) in lines[0]
 
 
+def test_includes_follows_included_cells(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    (kit / circuit.KIT_CELLS).parent.mkdir(parents=True)
+    (kit / circuit.KIT_CELLS).write_text("* cells\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt addquen_core VDD VSS PO PON CO CON TAILG NB\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'.include "{extracted}"\n' + "".join(
+        f".subckt {block} A B\n.ends\n" for block in core_timing.BLOCKS if block != "addquen_core"))
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert core_timing.includes().startswith(".include")
+    extracted.unlink()
+    with pytest.raises(spice.SpiceError):
+        core_timing.includes()
+
+
 def test_includes_missing_inputs(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SpiceError):
@@ -187,3 +173,69 @@ def test_includes_missing_inputs(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     with pytest.raises(spice.SpiceError):
         core_timing.includes()
+
+
+# tau0 referred to g0
+
+def test_referred_tau0_known_answer():
+    # C = 20 fF, g0 = 0.1 mS: growth at G = -1.3 g0 runs with C/|G| = 0.1538 ns
+    g0 = 1e-4
+    tau0_growth = 20e-15 / (1.3 * g0)
+    assert core_timing.referred_tau0(tau0_growth, -1.3 * g0, g0) == pytest.approx(0.2e-9, rel=1e-9)
+    assert core_timing.referred_tau0(tau0_growth, -2.6 * g0, g0) == pytest.approx(0.4e-9, rel=1e-9)
+
+
+def test_referred_tau0_needs_regeneration():
+    with pytest.raises(ValueError, match="not regenerating"):
+        core_timing.referred_tau0(0.15e-9, 0.5e-4, 1e-4)
+    with pytest.raises(ValueError, match="not regenerating"):
+        core_timing.referred_tau0(0.15e-9, math.nan, 1e-4)
+    with pytest.raises(ValueError):
+        core_timing.referred_tau0(-0.15e-9, -1e-4, 1e-4)
+    with pytest.raises(ValueError):
+        core_timing.referred_tau0(0.15e-9, -1e-4, 0.0)
+
+
+def flattening_ramp():
+    # TAILG rises as 0.6 + 0.2 (1 - exp(-t/0.3 ns)) from the edge at 1 ns
+    time = np.linspace(0, 5e-9, 5001)
+    tailg = 0.6 + 0.2 * (1 - np.exp(-np.clip(time - 1e-9, 0, None) / 0.3e-9))
+    grid = np.linspace(0.55, 0.85, 31)
+    conductance = 1e-4 * (1 - 2 * (grid - 0.7) / 0.1)
+    return time, tailg, grid, conductance
+
+
+def test_conductance_at_known_answer():
+    time, tailg, grid, conductance = flattening_ramp()
+    at = 1e-9 + 0.9e-9
+    level = 0.6 + 0.2 * (1 - math.exp(-3))
+    expected = 1e-4 * (1 - 2 * (level - 0.7) / 0.1)
+    assert core_timing.conductance_at(time, tailg, grid, conductance, at) == pytest.approx(expected, rel=1e-3)
+
+
+def test_conductance_at_refuses_a_moving_tail():
+    time, tailg, grid, conductance = flattening_ramp()
+    with pytest.raises(ValueError, match="still moves"):
+        core_timing.conductance_at(time, tailg, grid, conductance, 1.1e-9)
+
+
+def test_conductance_at_garbled():
+    time, tailg, grid, conductance = flattening_ramp()
+    with pytest.raises(ValueError, match="outside the waveform"):
+        core_timing.conductance_at(time, tailg, grid, conductance, 6e-9)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        core_timing.conductance_at(time, tailg, grid[:5], conductance[:5], 3e-9)
+    with pytest.raises(ValueError):
+        core_timing.conductance_at(time, tailg, grid[::-1], conductance, 3e-9)
+    with pytest.raises(ValueError):
+        core_timing.conductance_at(time, tailg[:-1], grid, conductance, 3e-9)
+
+
+def test_growth_middle_known_answer():
+    # |v| = 1 mV exp(t/0.2 ns) passes sqrt(30 mV * 100 mV) at 0.2 ns ln(54.77)
+    time = np.linspace(0, 2e-9, 20001)
+    response = -1e-3 * np.exp(time / 0.2e-9)
+    expected = 0.2e-9 * math.log(math.sqrt(0.03 * 0.1) / 1e-3)
+    assert core_timing.growth_middle(time, response, 0.0) == pytest.approx(expected, abs=2e-13)
+    with pytest.raises(ValueError, match="never reaches"):
+        core_timing.growth_middle(time, response * 1e-3, 0.0)

@@ -134,10 +134,9 @@ def test_tf_known_answer():
     assert crossing == pytest.approx(2.5 * NS, abs=1 * PS)
 
 
-def test_tf_from_pair_gm():
+def test_tf_shorter_ramp():
     time, conductance = ramp(start=1 * NS, t_f=0.6 * NS)
-    gm = G0 - conductance
-    t_f, crossing = tf_from_conductance(time, G0 - gm, G0)
+    t_f, crossing = tf_from_conductance(time, conductance, G0)
     assert t_f == pytest.approx(0.6 * NS, rel=0.005)
     assert crossing == pytest.approx(1.3 * NS, abs=1 * PS)
 

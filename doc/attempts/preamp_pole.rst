@@ -33,3 +33,9 @@ Analysis
   sigma (0.31 ns) is wider than the plan's 0.22 ns. A dedicated l=2 sink
   reference and more preamplifier current would move the trade, and the power
   row leaves about 10 uW for it.
+
+After drawing
+  The extracted preamplifier and core give 0.37 GHz at tt and 0.30 GHz at
+  ss_hot (``preamp_ac``). The fold nodes carry about 13 fF of wiring each
+  after their straps were thinned, and the core's inputs about 4 fF. The
+  window row holds at 18% (``window``, extracted, tt).

@@ -1,0 +1,42 @@
+Addquen preamplifier differential gain into the core, at low frequency
+.include ../spice/addquen_bias.spice
+
+.param vcm=0.3
+
+* supplies and the bias bank's reference
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+IREF VDD IREF 10u
+
+* differential input through the source impedance
+VCM CM 0 {vcm}
+VSP SP CM DC 0 AC 0.5
+VSN SN CM DC 0 AC 0.5 180
+RP SP INP 1k
+RN SN INN 1k
+
+* The core's tail gate sits on the bias bank's rest level, as the ramp holds it
+* with the clock low.
+XBIAS VDD VSS IREF NCAS PB PC VREST addquen_bias
+XPRE VDD VSS INP INN PO PON IREF NCAS PB addquen_preamp
+XCORE VDD VSS PO PON CO CON VREST IREF addquen_core
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(po) v(pon)
+let worst = 1e9
+foreach tenths 1 5
+  alterparam vcm = 0.$tenths
+  reset
+  ac dec 5 1e3 1e5
+  let gain_vcm0p$tenths = mag((v(po) - v(pon))/(v(inp) - v(inn)))[0]
+  print gain_vcm0p$tenths
+  if gain_vcm0p$tenths lt worst
+    let worst = gain_vcm0p$tenths
+  end
+end
+let gain = worst
+print gain
+.endc
+
+.end

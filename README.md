@@ -12,9 +12,9 @@ PMOS-input preamplifier lifts the ground-referred input to a common mode near th
 supply. The core is a resistively loaded node pair whose cross-coupled pair sits on
 a tail current that ramps up after the clock edge, so its net conductance falls
 linearly from +G to -G. The core integrates its input over a Gaussian window and
-then amplifies exponentially. A replica of the ramp fires STROBE near the end of
-the ramp, and a strobed sense stage sets an SR latch, which holds the decision
-until the next edge.
+then amplifies exponentially. A replica tail on the same ramp fires STROBE once
+its current passes a set share of the full tail, and a strobed sense stage sets
+an SR latch, which holds the decision until the next edge.
 
 ```
  INP ─┐   ┌─────────┐ PO,PON ┌─────────┐ CO,CON ┌──────────┐
@@ -29,31 +29,41 @@ until the next edge.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). Rows come from CI
-(`make test`, that is `signoff run signoff/addquen.toml`). Worst over the corners
-that the row names, with its place in parentheses.
+Rows come from CI (`make test`, which runs `signoff run` on `signoff/addquen.toml`
+and `signoff/frontend.toml`). The preamplifier and core are simulated from their
+extracted layout, and the bias bank, ramp and latch from their schematic
+(signoff labels such mixed runs "on the schematic"). Worst over the corners that
+the row names, with its place in parentheses.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | function_typical, wrong decisions of 66 | 0 | 0 (tt, vcm 0.1 and 0.5) | met |
 | function, wrong decisions of 66 | 0 | 0 (all four corners) | met |
-| delay, 5 mV overdrive | 3 ns | 2.40 ns (ss_cold) | met on the schematic, extracted not yet run |
-| offset_sigma, 40 samples | 6 mV | 3.97 mV (ss_hot, vcm 0.1) | met |
+| delay, 5 mV overdrive | 3 ns | 2.55 ns (ss_hot), 1.99 ns (tt) | met, extracted |
+| offset_sigma, 40 samples | 6 mV | 4.47 mV (ss_hot, vcm 0.1) | met |
 | yield, 40 samples at +-25 mV | 0 wrong | 0 (ss_cold, ss_hot) | met |
-| window, sigma error | 25% | 16.0% (tt) | met |
-| power | 300 uW | 289 uW (tt) | met |
-| noise (stretch), estimate from .noise | 0.6 mV | 0.66 mV (ss_hot), 0.60 mV (tt) | missed |
-| delay_2mv (stretch) | 1.5 ns | 2.40 ns (ss_cold), 1.86 ns (tt) | missed |
+| window, sigma error | 25% | 18.3% (tt) | met, extracted |
+| power | 300 uW | 239 uW (tt) | met |
+| noise (stretch), estimate from .noise | 0.6 mV | 0.56 mV (ss_hot), 0.50 mV (tt) | met |
+| delay_2mv (stretch) | 1.5 ns | 2.59 ns (ss_hot), 2.01 ns (tt) | missed |
+| preamp_gain (own row, `signoff/frontend.toml`) | at least 3.0 | 3.44 (tt), 3.46 (ff_cold) | met, extracted |
+| drawn preamplifier and core | DRC and LVS clean | 0 errors in Magic and KLayout, LVS match | met |
 | model_delay, testmode_offset, logic and flow rows | | | not built, in `signoff/pending` |
 
-The block benches of the design review (`make review`) give, at tt unless named:
-preamplifier gain 3.4 (4.3 at ss_cold) with its output pole at 0.54 GHz
-(0.46 GHz at ss_hot), ramp t_f 0.93 ns with t_b/t_f 1.14 (2.07 at ss_cold), and a
-latch that never lets Q and QB fall together. `doc/design_review.rst` lists each
-finding with its figure, and `signoff/pending` every open item.
+The schematic alone gives 2.51 ns for the delay row and 2.53 ns at 2 mV
+(ss_hot), so drawing the two blocks costs about 0.04 ns. The drawn blocks
+take 2090 um2 (preamplifier) and 604 um2 (core).
 
-CI took 168 s on 8 cores (wall time printed by `.ci/run` on a clean clone), of
-which the sign-off run took 166 s.
+The block benches of the design review (`make review`) give, at tt unless
+named and extracted: preamplifier gain 3.4 (4.2 at ss_cold) with its output
+pole at 0.37 GHz (0.30 GHz at ss_hot), ramp t_f 1.00 ns with t_b/t_f 1.13
+(1.85 at ss_cold), and a latch that never lets Q and QB fall together. Each
+block draws, on its own supply: bias 10.4 uA, preamplifier 63.5, core 31.8,
+ramp and strobe 21.8, latch 5.3 (`power_blocks`). `doc/design_review.rst`
+lists each finding with its figure, `doc/crossings.rst` the corner crossings,
+and `signoff/pending` every open item.
+
+CI took CI_SECONDS s on 8 cores (wall time printed by `.ci/run` on a clean clone).
 
 ## Commands
 
@@ -62,24 +72,35 @@ which the sign-off run took 166 s.
 The committed plot was made that way, by `benches/plot_function.py`.
 
 `make test` is what CI runs (`.ci/run`): the pytest cases of our measurements,
-then `signoff run` on each configuration in `signoff/`, then the open items of
-`signoff/pending`. `make review` runs the block benches of the design review.
+then `make layout`, then `signoff run` on each configuration in `signoff/`, then
+the open items of `signoff/pending`. `make layout` draws the preamplifier and
+core into `build/gds/` with `layout/frontend.py`, and
+`$PYTHON_EXE layout/plot_frontend.py` renders `doc/plots/layout_frontend.png`.
+
+`make review` runs the block benches of the design review, and
+`make review-offset-range` shows the offset search failing on an input beyond
+its range. `make crossings` runs each block's shortest bench and the function
+and delay benches once at the corner crossings of `benches/crossings.toml`,
+outside CI, and `doc/crossings.rst` records that run.
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
-NumPy, SciPy, matplotlib and pytest, and `signoff`, the sign-off tool. `signoff`
-judges every row of the specification at every corner from our benches. Only a
-last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
-failed is listed in `signoff/pending`, and the IP is not signed off while it is.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under
+`$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` (for the layout
+script), Python 3 with NumPy, SciPy, matplotlib and pytest, and `signoff`, the
+sign-off tool. `signoff` judges every row of the specification at every corner
+from our benches, and checks the drawn blocks' DRC and LVS. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is
+listed in `signoff/pending`, and the IP is not signed off while it is.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit per block, and the analog top `addquen.spice` |
+| `layout/` | The klayout.db script that draws the preamplifier and core, and its plot |
 | `benches/` | ngspice decks and Python command benches |
 | `addquen/` | Python measurements used by the benches |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `tests/` | pytest cases, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | Design review, failures, attempts, datasheet and plots |
