@@ -24,9 +24,10 @@ sim:
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) benches/plot_function.py $(SIM)/decisions.txt doc/plots/function_tt.png
 
-# Block benches of the design review, no rows. bias and preamp_op read device
-# currents inside the drawn preamplifier, so they run on its schematic. Each keeps its runs under
+# Block benches of the design review, no rows. Each keeps its runs under
 # build/review/BENCH, and the figures the review reads are listed at the end.
+# bias and preamp_op read device currents inside the drawn preamplifier, which
+# only its schematic has, so they run on it here and in crossings.
 REVIEW := build/review
 ALL := tt,ss_cold,ss_hot,ff_cold
 FIGURES := nb_v|pb_v|pc_v|ncas_v|vrest_v|reference_ua|preamp_tail_ua|tail_margin_min_v|tail_error_max_pct|sink_ratio_vcm0p[05]|gain_vcm0p[15]|pole_ghz_vcm0p[15]|t_f_ns|t_b_ns|tb_over_tf|core_at_strobe_2mv_mv|both_low|out_changes|wrong_decisions|decision_ns_worst|zero_sense_ns_worst|latch_[a-z_]*|(high|low|mean)_ua_[a-z]*|total_u[aw]|[a-z0-9_]*_ff
@@ -69,8 +70,6 @@ review-offset-range:
 # Each block's shortest bench and the whole-circuit function and delay, once at
 # the crossings of process, supply, temperature and passives. Kept out of CI.
 CROSSINGS := ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
-# bias and preamp_op read device currents inside the drawn preamplifier, which
-# only the schematic has, so they run on it.
 # Every bench runs even after one fails, and the target fails at the end.
 crossings:
 	@failed=""; \

@@ -169,9 +169,6 @@ def conductance_at(time, tailg, grid_tailg, grid_conductance, at, flat=FLAT_TAIL
     """
     time, tailg = checks.pair("time", time, "tailg", tailg, minimum=3)
     checks.increasing("time", time)
-    grid_tailg, grid_conductance = checks.pair("grid_tailg", grid_tailg,
-                                               "grid_conductance", grid_conductance, minimum=2)
-    checks.increasing("grid_tailg", grid_tailg)
     if not time[0] <= at <= time[-1]:
         raise ValueError(f"{at:.4g} s is outside the waveform")
     slope = np.gradient(tailg, time)
@@ -179,10 +176,8 @@ def conductance_at(time, tailg, grid_tailg, grid_conductance, at, flat=FLAT_TAIL
     if abs(local) > flat * np.max(np.abs(slope)):
         raise ValueError(f"TAILG still moves at {at:.4g} s ({local:.3g} V/s), "
                          "so its static conductance does not hold there")
-    level = float(np.interp(at, time, tailg))
-    if not grid_tailg[0] <= level <= grid_tailg[-1]:
-        raise ValueError(f"TAILG {level:.4g} V is outside the sweep")
-    return float(np.interp(level, grid_tailg, grid_conductance))
+    level = np.interp([at], time, tailg)
+    return float(conductance.conductance_in_time(level, grid_tailg, grid_conductance)[0])
 
 
 def referred_tau0(tau0_growth, g_growth, g0):
