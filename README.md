@@ -63,8 +63,8 @@ ramp and strobe 21.8, latch 5.3 (`power_blocks`). `doc/design_review.rst`
 lists each finding with its figure, `doc/crossings.rst` the corner crossings,
 and `signoff/pending` every open item.
 
-CI took 558 s on 8 cores (wall time printed by `.ci/run` on a clean clone), of which
-the rows of `signoff/addquen.toml` took 524 s.
+CI took 626 s on 8 cores (wall time printed by `.ci/run` on a clean clone), of which
+the rows of `signoff/addquen.toml` took 582 s.
 
 ## Commands
 
