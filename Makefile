@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/addquen.toml
 SIM := build/signoff/addquen.sim.function/spec/function/tt_vcm_0.1
 
-.PHONY: test sim signoff layout review review-blocks review-offset review-dr4 review-offset-range crossings
+.PHONY: test sim signoff layout review review-blocks review-offset review-dr4 review-offset-range crossings plots-sim logic flow delay-curve plots-testmode
 include mk/python.mk
 
 test: pytest layout signoff
@@ -23,6 +23,31 @@ signoff:
 sim:
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) benches/plot_function.py $(SIM)/decisions.txt doc/plots/function_tt.png
+
+# Test-mode logic through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/flow.py
+
+# Datasheet plots of the sensitivity window (tt) and of the offset's worst place
+plots-sim:
+	signoff sim $(CONFIG) window --corner tt -j 3 --out build/plots/window
+	$(PYTHON) benches/plot_window.py build/plots/window/spec/window/tt doc/plots/window_fit.png
+	signoff sim $(CONFIG) offset --corner ss_hot --samples 40 --at vcm=0.1 -j 3 --out build/plots/offset
+	$(PYTHON) benches/plot_offset.py build/plots/offset/spec "ss_hot vcm=0.1" 40 doc/plots/offset_histogram.png
+
+# Delay against overdrive, model and transistors at tt and ss_cold, for the datasheet
+delay-curve:
+	signoff sim benches/overdrive.toml overdrive --corner tt,ss_cold -j 2 --out build/plots/overdrive
+	$(PYTHON) benches/plot_delay.py build/plots/overdrive/spec/overdrive doc/plots/delay_overdrive.png
+
+# Test-mode count against input for the first mismatch sample at tt
+plots-testmode:
+	signoff sim $(CONFIG) testmode --corner tt --samples 2 -j 2 --out build/plots/testmode
+	$(PYTHON) benches/plot_testmode.py build/plots/testmode/spec/testmode/tt_sample_1 doc/plots/testmode_count.png
+
+# Test-mode logic bench and reset test, run once as sign-off runs them
+logic:
+	signoff sim $(CONFIG) logic --corner tt -j 1 --out build/logic/sim
 
 # Block benches of the design review, no rows. Each keeps its runs under
 # build/review/BENCH, and the figures the review reads are listed at the end.

@@ -86,6 +86,8 @@ class Timing:
     gain: float
     tau0_growth: float
     g_growth_over_g0: float
+    common_at_strobe: float
+    swing: float
 
 
 def includes():
@@ -237,6 +239,7 @@ def measure(name="timing"):
     ramp = conductance.measure(f"{name}_sweep", time, tailg, co, con, source,
                                edge, 1.0 / r_load, RAMP_SPAN)
     rest = float(np.interp(strobe_time, time, co - con))
+    common = float(np.interp(strobe_time, time, 0.5 * (co + con)))
 
     # the core's own swing in each charged run, from the sense stage's resolution on
     candidates, runs = [], []
@@ -267,4 +270,5 @@ def measure(name="timing"):
     tau0 = referred_tau0(tau0_growth, g_growth, 1.0 / r_load)
     return Timing(edge=edge, strobe=strobe_time, r_load=r_load, t_f=ramp.t_f,
                   crossing=ramp.crossing, tau0=tau0, gain=float(gain),
-                  tau0_growth=tau0_growth, g_growth_over_g0=g_growth * r_load)
+                  tau0_growth=tau0_growth, g_growth_over_g0=g_growth * r_load,
+                  common_at_strobe=common, swing=max(peak for _, _, peak in candidates))

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from addquen import checks
+from addquen import checks, spice
 
 
 @dataclass
@@ -76,3 +76,26 @@ def delay_error_pct(model, transistor):
     if np.any(transistor <= 0) or np.any(model <= 0):
         raise ValueError("delays must be positive")
     return float(np.max(100.0 * np.abs(model - transistor) / transistor))
+
+
+def worst_delay(path, vdd, first=3, last=6):
+    """Worst clock-to-OUT delay (s) over rising edges first..last, OUT moving every edge."""
+    time, values = spice.read_wrdata(path)
+    if values.shape[1] != 2:
+        raise ValueError(f"{path.name}: expected v(clk) and v(out)")
+    clock, out = values.T
+    high = clock > vdd / 2
+    edges = np.nonzero(~high[:-1] & high[1:])[0]
+    if edges.size < last:
+        raise ValueError(f"{path.name}: {edges.size} clock edges, need {last}")
+    delays = []
+    for number in range(first, last + 1):
+        i = edges[number - 1]
+        edge = time[i] + (vdd / 2 - clock[i]) * (time[i + 1] - time[i]) / (clock[i + 1] - clock[i])
+        settled = out[np.searchsorted(time, edge)] > vdd / 2
+        after = np.nonzero((time > edge) & ((out > vdd / 2) != settled))[0]
+        if after.size == 0:
+            raise ValueError(f"{path.name}: OUT did not move after edge {number}")
+        j = after[0]
+        delays.append(time[j - 1] + (vdd / 2 - out[j - 1]) * (time[j] - time[j - 1]) / (out[j] - out[j - 1]) - edge)
+    return float(max(delays))

@@ -1,10 +1,11 @@
 """Input-referred noise of the clocked comparator, estimated from .noise."""
 
 import math
+import os
 
 import numpy as np
 
-from addquen import checks, spice
+from addquen import checks, core_timing, spice, window
 
 BOLTZMANN = 1.380649e-23
 
@@ -77,3 +78,77 @@ def resistor_noise_ratio(frequency, density, resistance, temperature, below=1e5)
         raise ValueError(f"no points at or below {below:.3g} Hz")
     thermal = math.sqrt(4.0 * BOLTZMANN * temperature * resistance)
     return float(density[low].mean() / thermal)
+
+
+# .noise deck
+# ngspice has no periodic noise analysis and its devices are silent in transient, so
+# the figure is an estimate. We take .noise at the operating point with the clock low
+# and weight the input-referred density by the Gaussian window, whose sigma is
+# sqrt(t_f*tau0/2) with t_f and tau0 simulated on the same netlist. KLU must stay
+# off here because it breaks .noise.
+
+PROBE_CURRENT = 1e-6
+
+# The source resistors are made noiseless, so only the IP's own noise is counted.
+NOISE_CIRCUIT = """
+* differential input through the source resistance
+VCM CM 0 {vcm}
+VIN SP CM DC 0 AC 1
+RP SP INP 1k noisy=0
+RN CM INN 1k noisy=0
+
+* lone load resistor, fed a small current
+XRN RN 0 VSS sky130_fd_pr__res_high_po w=0.69 l=20
+IRN 0 RN DC 1u AC 1
+"""
+
+CONTROL = """
+.control
+op
+let resistor_probe_volts = v(rn)
+print resistor_probe_volts
+noise v(co,con) vin dec 20 1k 100g
+setplot noise1
+wrdata noise_core.txt inoise_spectrum
+noise v(po,pon) vin dec 20 1k 100g
+setplot noise3
+wrdata noise_preamp.txt inoise_spectrum
+noise v(rn) irn dec 10 1k 1meg
+setplot noise5
+wrdata noise_resistor.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def simulate(timing, name="noise"):
+    """Noise figures (mV, nV/rtHz, ns) through the window of the given core timing."""
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    sigma = window.sigma_theory(timing.t_f, timing.tau0)
+    control = CONTROL.replace("noise_core.txt", f"{name}_core.txt").replace(
+        "noise_preamp.txt", f"{name}_preamp.txt").replace("noise_resistor.txt", f"{name}_resistor.txt")
+    body = core_timing.includes() + "\n" + core_timing.BLOCK_CIRCUIT + NOISE_CIRCUIT + control
+    deck = spice.write_deck(name, body, "* addquen input-referred noise")
+    output = spice.run(deck)
+    folder = deck.parent
+
+    # poly resistors must make noise, else every figure below reads low
+    figures = spice.parse_figures(output)
+    if "resistor_probe_volts" not in figures:
+        raise ValueError("no operating point of the lone resistor in the output")
+    resistance = core_timing.load_resistance(figures["resistor_probe_volts"], PROBE_CURRENT)
+    frequency, values = spice.read_wrdata(folder / f"{name}_resistor.txt")
+    if values.shape[1] != 1:
+        raise ValueError(f"{name}_resistor.txt: expected one vector (onoise_spectrum)")
+    ratio = resistor_noise_ratio(frequency, values[:, 0], resistance, temperature)
+    if ratio < 0.5:
+        raise ValueError(f"res_high_po makes {ratio:.2f} of its thermal noise in .noise")
+
+    frequency, density = read_inoise(folder / f"{name}_core.txt")
+    total = window_noise_rms(frequency, density, sigma)
+    frequency, density = read_inoise(folder / f"{name}_preamp.txt")
+    preamp = window_noise_rms(frequency, density, sigma)
+    white = float(density[(frequency >= 1e7) & (frequency <= 1e8)].mean())
+    return {"noise_mv": total * 1e3, "preamp_noise_mv": preamp * 1e3,
+            "preamp_density_nv": white * 1e9, "sigma_ns": sigma * 1e9,
+            "resistor_noise_ratio": ratio}

@@ -1,5 +1,6 @@
 """Deck writing, ngspice runs and output parsing for command benches."""
 
+import contextlib
 import math
 import os
 import re
@@ -18,6 +19,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(
     rf"^\s*([^\s=]+)\s*=\s*({NUMBER})((?:\s+[A-Za-z]+\s*=\s*{NUMBER})*)\s*$")
 NAME = re.compile(r"^[A-Za-z_][\w.]*$")
+MISMATCH = [True]
 
 
 def environment_path(variable):
@@ -28,6 +30,19 @@ def environment_path(variable):
     if not path.is_file():
         raise SpiceError(f"{variable} names {value}, which is not a file")
     return path
+
+
+@contextlib.contextmanager
+def nominal_devices():
+    """Decks written inside turn the kit's mismatch off after the header.
+
+    A run of one mismatch sample can so simulate its corner's nominal devices.
+    """
+    MISMATCH.append(False)
+    try:
+        yield
+    finally:
+        MISMATCH.pop()
 
 
 def write_deck(name, body, title, use_header=True):
@@ -59,6 +74,8 @@ def write_deck(name, body, title, use_header=True):
 
     text = [title]
     text += [f'.include "{path.resolve()}"' for path in includes]
+    if not MISMATCH[-1]:
+        text.append(".param mc_mm_switch=0")
     text += lines
     path = Path(directory) / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")
@@ -105,11 +122,12 @@ def run(deck):
     return output
 
 
-def parse_figures(text):
+def parse_figures(text, names=None):
     """Map each `name = value` line of ngspice output to a float.
 
     Trailing `at= ...` or `from= ... to= ...` fields are ignored. A name printed
     twice raises, because a failed meas keeps its old value under the same name.
+    With names, only those are read, so a search may print its steps.
     """
     figures = {}
     for line in text.splitlines():
@@ -117,6 +135,8 @@ def parse_figures(text):
         if not match:
             continue
         name, value = match.group(1), float(match.group(2))
+        if names is not None and name not in names:
+            continue
         if name in figures:
             raise SpiceError(f"{name} printed twice")
         figures[name] = value

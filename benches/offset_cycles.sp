@@ -3,7 +3,6 @@
 .include spice/addquen.spice
 .include benches/drive.inc
 .param vcm=0.3 vin=0 vos=0
-.param mc_mm_switch=1
 
 * vos adds a known offset at the input, to show a search that runs out of range
 VSP SP 0 {vcm+(vin+vos)/2}

@@ -3,7 +3,6 @@
 .include spice/addquen.spice
 .include benches/drive.inc
 .param vcm=0.3
-.param mc_mm_switch=1
 
 VSP SP 0 PWL(0 {vcm+0.0125} 12.5n {vcm+0.0125} 12.6n {vcm-0.0125})
 VSN SN 0 PWL(0 {vcm-0.0125} 12.5n {vcm-0.0125} 12.6n {vcm+0.0125})

@@ -1,0 +1,54 @@
+"""Model delay at 5 mV against the transistors, with every model parameter from block simulations."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from addquen import conductance, fits, model_params, model_sim, spice  # noqa: E402
+
+OVERDRIVE = 5e-3
+COMMON_MODES = (0.1, 0.5)
+
+
+def main():
+    print(conductance.netlist_line())
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    base = model_params.shared("model")
+
+    errors = []
+    for vcm in COMMON_MODES:
+        tag = f"vcm0p{round(vcm * 10)}"
+        parameters = model_params.at_common_mode(base, vcm, seed, f"model_{tag}")
+        model_params.write_parameters(folder / f"model_parameters_{tag}.txt", parameters)
+        model = model_sim.model_delay(parameters.as_dict(), OVERDRIVE, folder, f"model_delay_{tag}")
+        transistor, _ = model_params.transistor_delay(vcm, f"transistor_delay_{tag}")
+        errors.append(fits.delay_error_pct([model], [transistor]))
+
+        spice.figure(f"model_delay_ns_{tag}", model * 1e9)
+        spice.figure(f"transistor_delay_ns_{tag}", transistor * 1e9)
+        spice.figure(f"gain_at_strobe_{tag}", parameters.gain_at_strobe())
+        spice.figure(f"preamp_gain_{tag}", parameters.A_PRE)
+        spice.figure(f"gm_in_over_g_{tag}", parameters.GM_IN_OVER_G)
+        spice.figure(f"offset_mv_{tag}", parameters.OFFSET * 1e3)
+
+    timing, latch = base.timing, base.latch
+    spice.figure("t_start_ns", parameters.T_START * 1e9)
+    spice.figure("t_b_ns", parameters.T_B * 1e9)
+    spice.figure("t_f_ns", timing.t_f * 1e9)
+    spice.figure("tau0_ns", timing.tau0 * 1e9)
+    spice.figure("t_l_ns", latch.t_sat * 1e9)
+    spice.figure("tau_l_ns", latch.tau_l * 1e9)
+    spice.figure("v_l_mv", latch.v_knee * 1e3)
+    spice.figure("swing_mv", timing.swing * 1e3)
+    spice.figure("noise_mv", base.noise * 1e3)
+    spice.figure("delay_error_pct", max(errors))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, RuntimeError, ValueError, spice.SpiceError) as error:
+        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
