@@ -3,10 +3,13 @@ Addquen datasheet
 
 Addquen is a clocked error comparator for the hysteretic and PFM loop of a
 SKY130 power-management chip. It decides the sign of INP - INN on every rising
-clock edge and holds it on OUT until the next one. This release has the
-preamplifier and core drawn, and every row is simulated with those two blocks
+clock edge and holds it on OUT until the next one. In test mode it counts the
+ones among 64 decisions and shifts the count out on SDO, so production test
+can read the offset with no analog probe. The preamplifier and core are drawn,
+and every transistor figure below comes from a netlist with those two blocks
 extracted from their layout and the bias bank, ramp and latch on their
-schematic. The test mode and its logic come later.
+schematic. The test-mode logic is synthesisable SystemVerilog, hardened on
+sky130hd with the stock OpenROAD flow.
 
 Pins
 ----
@@ -26,17 +29,21 @@ Pins
        about 1 kOhm
    * - CLK
      - input
-     - 50 MHz clock, full swing; the decision is made on the rising edge
+     - 50 MHz clock, full swing. The decision is made on the rising edge
    * - IREF
      - input
      - 10 uA reference current into the pin
    * - OUT
      - output
      - Latched decision, high when INP > INN, valid from 3 ns after the rising
-       edge to 1 ns after the next; drives 20 fF
-   * - TM, SDO
-     - input, output
-     - Test mode and serial count, not in this release
+       edge to 1 ns after the next. Drives 20 fF and the test-mode logic
+   * - TM
+     - input
+     - Test mode, active high. Low clears the test-mode logic at once
+   * - SDO
+     - output
+     - Serial count in test mode, low while TM is low. It changes on the
+       falling edge of CLK and is read on the rising edge
 
 Operating conditions
 --------------------
@@ -44,14 +51,16 @@ Operating conditions
 Supply 1.6 to 1.98 V, temperature -40 to 125 C, clock 50 MHz. The corners
 simulated are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and
 capacitors high), ss_hot (1.6 V, 125 C, high) and ff_cold (1.98 V, -40 C, low).
+The test-mode logic is timed at the kit's ss_100C_1v60 and ff_n40C_1v95
+libraries with a 5% derate.
 
 Performance
 -----------
 
 Figures are the worst over the corners named, from ``signoff run
-signoff/addquen.toml`` (CI), with the preamplifier and core extracted, unless
-the run is named. signoff marks these runs "on the schematic" in its table,
-because the bias bank, ramp and latch are not drawn.
+signoff/addquen.toml`` (CI) unless another run is named. Transistor figures
+have the preamplifier and core extracted. signoff marks these runs "on the
+schematic" in its table, because the bias bank, ramp and latch are not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -61,49 +70,214 @@ because the bias bank, ramp and latch are not drawn.
      - Figure
      - Limit
    * - Decision delay, clock edge to OUT at 50%
-     - 5 mV overdrive, all corners
+     - 5 mV overdrive, all corners, extracted
      - 2.55 ns (ss_hot), 1.99 ns (tt)
      - 3 ns
    * - Decision delay at 2 mV
-     - all corners
+     - all corners, extracted
      - 2.59 ns (ss_hot), 2.01 ns (tt)
      - 1.5 ns (stretch, missed)
    * - Input offset, sigma
-     - 40 samples, ss_cold and ss_hot
+     - 40 samples, ss_cold and ss_hot, extracted
      - 4.47 mV (ss_hot, vcm 0.1 V), 3.98 mV (ss_cold)
      - 6 mV
    * - Yield at +-25 mV
-     - 40 samples, ss_cold and ss_hot
+     - 40 samples, ss_cold and ss_hot, extracted
      - 40 of 40
      - 40 of 40
    * - Input-referred noise, estimate from .noise over the window
-     - all corners
+     - all corners, extracted
      - 0.56 mV (ss_hot), 0.50 mV (tt)
      - 0.6 mV (stretch)
    * - Supply power
-     - tt, 50 MHz
+     - tt, 50 MHz, extracted
      - 239 uW
      - 300 uW
    * - Window sigma against sqrt(t_f tau0/2)
-     - tt
+     - tt, extracted
      - 0.52 ns against 0.44 ns, 18%
      - 25%
+   * - Model delay against the transistors
+     - 5 mV, vcm 0.1 and 0.5 V, all corners, model and extracted
+     - 2.06% (ff_cold), 1.14% (tt)
+     - 15%
+   * - Test-mode offset against the transistor offset
+     - 5 samples at every corner, model and logic with the sample's
+       extracted offset
+     - 0.14 mV (ss_hot), 0.09 mV (tt)
+     - 1 mV
+   * - Logic bench and reset test
+     - Icarus, model and logic
+     - 0 failures in 14 frames, 0 unknown outputs
+     - 0
+   * - Test-mode logic through the stock flow
+     - sky130hd, slow and fast corners, 5% derate
+     - 0 route violations, setup slack 3.27 ns (slow), hold slack
+       0.121 ns (fast)
+     - 0, and no negative slack
    * - Preamplifier gain into the core
-     - ``preamp_ac``
+     - ``preamp_ac``, extracted
      - 3.4 (tt) to 4.2 (ss_cold)
      -
    * - Preamplifier output pole into the core
-     - ``preamp_ac``
+     - ``preamp_ac``, extracted
      - 0.37 GHz (tt), 0.30 GHz (ss_hot)
      -
    * - Ramp t_f, and t_b/t_f
-     - ``ramp``
+     - ``ramp``, extracted
      - 1.00 ns and 1.13 (tt), 0.68 ns and 1.85 (ss_cold)
      -
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench takes the input-referred density from ``.noise`` with the clock low
-and weights it by the Gaussian window.
+and weights it by the Gaussian window. The window fit below is the ``window``
+bench at tt (``make plots-sim``), with the theory's Gaussian drawn at the
+fitted peak and centre.
+
+.. image:: plots/window_fit.png
+
+The offset of the 40 samples at ss_hot and 0.1 V common mode, from the offset
+row's own search (``make plots-sim``):
+
+.. image:: plots/offset_histogram.png
+
+Delay against overdrive
+-----------------------
+
+The strobe comes at a fixed point of the ramp, so the delay hardly depends on
+the overdrive. From 300 mV down to 0.5 mV it grows by 0.06 ns at tt and
+0.05 ns at ss_cold (``make delay-curve``, vcm 0.3 V, extracted). The model
+follows within 1.7% over the whole sweep. It is drawn without its noise,
+because the transistors are silent in a transient.
+
+.. image:: plots/delay_overdrive.png
+
+Model
+-----
+
+``model/addquen_model.sv`` is a real-number SystemVerilog model of the whole
+comparator. At each rising edge it adds the offset and a seeded Gaussian noise
+sample to INP - INN. The core holds A_s v at the strobe, clipped at the core's
+swing, with A_s = A_pre (gm_in/G) K_r K_s, K_r = sqrt(pi t_f/tau0) and
+K_s = exp((t_b - 3 t_f/4)/tau0). OUT then moves after
+t_0 + t_b + t_L + tau_L ln(V_L/(A_s v)), or after t_0 + t_b + t_L once A_s v
+passes V_L.
+
+The ``model`` bench takes every parameter from block simulations on the same
+netlist at the same corner: the preamplifier and core gains from an AC run
+with the clock low and the cross-coupled pair held off, t_0, t_b, t_f, tau0
+and the swing from the core-timing run that the window bench uses, t_L,
+tau_L and V_L from a sweep of the latch alone on the core's loads, the offset
+from the offset row's search, and the noise from the noise row's estimate. It
+then compares the model's delay at 5 mV with the delay row's deck on the same
+netlist. These are the figures of ``signoff sim signoff/addquen.toml model``
+at vcm 0.1 V (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - A_pre
+     - 3.51
+     - 4.37
+     - 3.55
+     - 3.55
+   * - gm_in/G
+     - 1.03
+     - 1.24
+     - 1.00
+     - 1.05
+   * - t_f (ns)
+     - 0.918
+     - 0.628
+     - 1.245
+     - 0.748
+   * - tau0 (ns)
+     - 0.426
+     - 0.485
+     - 0.514
+     - 0.357
+   * - t_0, edge to ramp start (ns)
+     - 0.495
+     - 0.530
+     - 0.560
+     - 0.447
+   * - t_b, ramp start to STROBE (ns)
+     - 1.099
+     - 1.215
+     - 1.423
+     - 0.927
+   * - A_s, gain to the strobe
+     - 24.7
+     - 50.8
+     - 25.4
+     - 26.7
+   * - t_L (ns)
+     - 0.362
+     - 0.543
+     - 0.548
+     - 0.263
+   * - tau_L (ns)
+     - 0.025
+     - 0.037
+     - 0.040
+     - 0.017
+   * - V_L (mV)
+     - 194
+     - 130
+     - 191
+     - 191
+   * - Core swing (mV)
+     - 357
+     - 393
+     - 366
+     - 290
+   * - Noise, rms (mV)
+     - 0.50
+     - 0.43
+     - 0.56
+     - 0.43
+   * - Model delay at 5 mV (ns)
+     - 1.970
+     - 2.288
+     - 2.552
+     - 1.644
+   * - Transistor delay at 5 mV (ns)
+     - 1.992
+     - 2.319
+     - 2.551
+     - 1.679
+
+The sense stage's own regeneration is fast (tau_L under 0.04 ns), and at
+5 mV the core already hands it more than 100 mV at every corner, so most of
+the delay is the time to the strobe plus t_L.
+
+Test mode
+---------
+
+With TM high, the logic samples OUT on every falling clock edge and counts the
+ones among 64 decisions. It then sends a frame on SDO, one bit per clock: a
+start bit (1), then the 7-bit count, MSB first. The next counting window
+starts on the clock after the last bit, so a frame repeats every 72 clocks
+(1.44 us at 50 MHz). While the frame is sent, decisions are not counted. TM
+low clears every register at once and holds SDO low, and the first window
+starts two falling edges after TM rises.
+
+To read the offset, production test holds INP - INN at each DC level of a
+sweep, in steps of 0.5 mV or finer, reads one frame at each, and takes the
+input where the count crosses 32. With noise the count rises over about
+2.5 mV at tt (below). The ``testmode`` bench does exactly this on the model
+driving the logic in Icarus, with the offset that the transistor search finds
+on each mismatch sample and the corner's timing, gains and noise.
+
+.. image:: plots/testmode_count.png
+
+The hardened logic has 109 cells (24 flip-flops) in 1256 um2 of cells on a
+55.8 by 55.8 um die (``make flow``).
 
 Supply current by block
 -----------------------

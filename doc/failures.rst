@@ -162,6 +162,42 @@ Window theory mixed two conductances
   is now referred to g0 through the conductance at the time of the growth fit
   (``window``, 13.6% on the schematic, 18.3% extracted at tt).
 
+Mismatch switched on in nominal decks
+  The offset, offset_cycles and yield decks set ``mc_mm_switch=1`` themselves.
+  Their rows always run with samples, where signoff's header turns mismatch on
+  anyway, but the model bench reused the offset deck on a nominal run and read
+  -3.76 mV at tt. The header alone now decides, and the nominal search reads
+  -0.016 mV (``model``, tt, extracted).
+
+Latch fixture kept its last decision at 2 mV
+  The first latch sweep of the model bench started at 2 mV held between CO
+  and CON. At ff_cold the latch alone kept its previous decision at 2 mV in
+  both signs, so its delay could not be read. The sense stage's memory through
+  the set and reset gates is larger than 2 mV there. The sweep now starts at
+  4 mV (``model``, ff_cold). Referred to the input through the core's gain at
+  the strobe, about 24 or more at every corner (``model``), that memory is
+  under 0.1 mV.
+
+Core timing on a mismatch sample
+  The testmode bench first measured the core's timing on each mismatch sample.
+  The sample's offset put the core off balance before the ramp, and t_f could
+  not be read (tt, samples 1 and 2). Cancelling the offset at the input still
+  left the latch's own offset on the core. The bench now takes the model's
+  timing, gains and noise from the corner's nominal devices in the same run,
+  and only the offset from the sample (``testmode``, tt).
+
+Model noise in the delay curve
+  The first delay curve drew the model with its noise. At 0.5 mV and tt, noise
+  of 0.5 mV rms flipped decisions and OUT missed edges. Transistors are silent
+  in a transient, so the curve now draws the model without noise
+  (``make delay-curve``).
+
+Flow dropped a constraint without failing
+  In a trial copy, an input delay on an unknown clock gave only an STA warning,
+  and the stock flow went on and reported 5.63 ns of setup slack instead of
+  3.27 ns, because OUT was no longer timed. The flow bench now fails on any STA
+  warning in the flow's logs.
+
 Open
 ----
 
@@ -198,3 +234,7 @@ Preamplifier gain hot at 0.1 V common mode
   At fs, 1.6 V, 125 C the gain at 0.1 V common mode is 1.94, and 2.83 at ff
   (``make crossings``). The fold nodes rise to 0.45 V hot and the input pair
   leaves saturation. Every crossing still meets the function and delay rows.
+  Four attempts are recorded with the attempts on the preamplifier gain at the
+  hot crossings. A bias change alone fixes ff but not fs, and the one design
+  that meets both on the schematic (22 kOhm loads) costs the window row most
+  of its margin.

@@ -1,0 +1,79 @@
+"""Plot the sensitivity window of a window run against sqrt(t_f*tau0/2) (writes a small PNG)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from addquen import core_timing, plots, spice, window  # noqa: E402
+
+# the window bench itself, found in this script's folder, for its own reading of the sweeps
+import window as bench  # noqa: E402
+
+FIGURES = ("sigma_fit_ns", "sigma_theory_ns", "centre_after_crossing_ns", "peak_response_mv")
+
+
+def measured(folder):
+    """Test-charge positions and the core's response at the strobe, as the bench took them."""
+    vdd = plots.deck_parameter((folder / "header.spice").read_text(), "vdd")
+    time, values = spice.read_wrdata(folder / "window_timing_base.txt")
+    if values.shape[1] != 9:
+        raise ValueError(f"window_timing_base.txt: expected 9 vectors, found {values.shape[1]}")
+    edge = core_timing.crossing(time, values[:, 0], vdd / 2)
+    strobe = core_timing.crossing(time, values[:, 1], vdd / 2, edge)
+
+    positions = plots.numbered(plots.sweep_positions((folder / "window_sweep.sp").read_text()))
+    rest = bench.differential_at(folder / "sweep_rest.txt", strobe)
+    response = np.array([bench.differential_at(folder / f"sweep_{index}.txt", strobe) - rest
+                         for index in range(positions.size)])
+    return positions + bench.CENTRE_OFFSET, response, strobe
+
+
+def main(folder, target):
+    folder = Path(folder)
+    printed = plots.figures((folder / "command.log").read_text(), FIGURES)
+    positions, response, strobe = measured(folder)
+
+    # Refit the same points and hold the result to the printed figures, so the
+    # plot shows the fit that the row was judged on.
+    fit = window.fit_window(positions, response)
+    for name, value in (("sigma_fit_ns", fit.sigma * 1e9), ("peak_response_mv", fit.amplitude * 1e3)):
+        if abs(value - printed[name]) > 1e-3 * abs(printed[name]):
+            raise ValueError(f"refitted {name} is {value:.6g}, the run printed {printed[name]:.6g}")
+
+    # time from the zero crossing of G
+    crossing = fit.centre - printed["centre_after_crossing_ns"] * 1e-9
+    smooth = np.linspace(positions[0], positions[-1], 400)
+    theory = printed["sigma_theory_ns"] * 1e-9
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axes.plot((positions - crossing) * 1e9, response * 1e3, "o", markersize=4, label="simulated")
+    axes.plot((smooth - crossing) * 1e9, window.gaussian(smooth, fit.amplitude, fit.centre, fit.sigma) * 1e3,
+              label=f"fitted, sigma {fit.sigma * 1e9:.3f} ns")
+    axes.plot((smooth - crossing) * 1e9, window.gaussian(smooth, fit.amplitude, fit.centre, theory) * 1e3,
+              "--", label=f"sqrt(t_f*tau0/2), sigma {theory * 1e9:.3f} ns")
+    axes.axvline(0.0, color="0.6", linewidth=0.8)
+    axes.axvline((strobe - crossing) * 1e9, color="0.6", linewidth=0.8, linestyle=":", label="strobe")
+    axes.set_xlabel("test charge position after the zero crossing of G (ns)")
+    axes.set_ylabel("CO-CON at the strobe (mV)")
+    axes.set_title("Sensitivity window, tt, extracted preamplifier and core", fontsize=9)
+    axes.legend(fontsize=8, title="theory drawn at the fitted peak and centre", title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"sigma_fit_ns = {fit.sigma * 1e9:.6g}")
+    print(f"sigma_theory_ns = {theory * 1e9:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_window.py WINDOW_RUN_FOLDER OUT.png")
+    try:
+        main(sys.argv[1], sys.argv[2])
+    except (OSError, ValueError, spice.SpiceError) as error:
+        sys.exit(f"plot_window: {type(error).__name__}: {error}")

@@ -4,8 +4,8 @@ Addquen is a clocked error comparator for the hysteretic and PFM loop of a SKY13
 power-management chip. On every rising edge of its 50 MHz clock it decides the sign
 of INP - INN, where INP is the divided output and INN the reference, both near
 ground (common mode 0.1 to 0.5 V). It works from 1.6 to 1.98 V and from -40 to
-125 C. A test mode will count the ones among 64 decisions and shift the count out,
-so production test can read the offset with no analog probe.
+125 C. In test mode it counts the ones among 64 decisions and shifts the count out
+on SDO, so production test can read the offset with no analog probe.
 
 The decision comes from slope-controlled regeneration of a first-order core. A
 PMOS-input preamplifier lifts the ground-referred input to a common mode near the
@@ -44,11 +44,23 @@ the row names, with its place in parentheses.
 | yield, 40 samples at +-25 mV | 0 wrong | 0 (ss_cold, ss_hot) | met |
 | window, sigma error | 25% | 18.3% (tt) | met, extracted |
 | power | 300 uW | 239 uW (tt) | met |
+| model_delay, model against transistors at 5 mV | 15% | 2.06% (ff_cold), 1.14% (tt) | met, model and extracted |
+| testmode_offset, 5 samples per corner | 1 mV | 0.14 mV (ss_hot), 0.09 mV (tt) | met, model and logic |
+| logic_bench, failures | 0 | 0 (14 frames) | met, Icarus |
+| logic_reset, unknown outputs | 0 | 0 | met, Icarus |
+| flow_violations | 0 | 0 | met, sky130hd |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 | 3.27 ns (slow) | met |
+| flow_hold_slack, slow and fast, 5% derate | at least 0 | 0.121 ns (fast) | met |
 | noise (stretch), estimate from .noise | 0.6 mV | 0.56 mV (ss_hot), 0.50 mV (tt) | met |
 | delay_2mv (stretch) | 1.5 ns | 2.59 ns (ss_hot), 2.01 ns (tt) | missed |
 | preamp_gain (own row, `signoff/frontend.toml`) | at least 3.0 | 3.44 (tt), 3.46 (ff_cold) | met, extracted |
 | drawn preamplifier and core | DRC and LVS clean | 0 errors in Magic and KLayout, LVS match | met |
-| model_delay, testmode_offset, logic and flow rows | | | not built, in `signoff/pending` |
+
+Four planted faults are caught: the ramp capacitor entered with a wrong digit
+and the latch's output pull-up with a wrong decimal place (both fail the
+delay row), a drain strap
+left open in the layout (fails LVS), and a count of ones that wraps at 63 in
+the test-mode logic (fails the logic bench).
 
 The schematic alone gives 2.51 ns for the delay row and 2.53 ns at 2 mV
 (ss_hot), so drawing the two blocks costs about 0.04 ns. The drawn blocks
@@ -78,6 +90,16 @@ the open items of `signoff/pending`. `make layout` draws the preamplifier and
 core into `build/gds/` with `layout/frontend.py`, and
 `$PYTHON_EXE layout/plot_frontend.py` renders `doc/plots/layout_frontend.png`.
 
+The model, logic and flow rows run in CI like every other row, and each part
+also has a target of its own. `make logic` runs the logic bench and the reset
+test once, and
+`make flow` takes `rtl/addquen_testmode.sv` through the stock OpenROAD flow on
+sky130hd (`flow/run.sh`, outputs in `build/flow`). `make delay-curve` sweeps
+the overdrive from 0.5 to 300 mV on the model and the transistors at tt and
+ss_cold and draws `doc/plots/delay_overdrive.png`. `make plots-sim` draws the
+window fit and the offset histogram, and `make plots-testmode` the test-mode
+count against input. Each committed plot was made by its target.
+
 `make review` runs the block benches of the design review, and
 `make review-offset-range` shows the offset search failing on an input beyond
 its range. `make crossings` runs each block's shortest bench and the function
@@ -86,8 +108,9 @@ outside CI, and `doc/crossings.rst` records that run.
 
 ## Tools
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under
-`$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` (for the layout
+The project needs ngspice, Magic, netgen and KLayout, Icarus Verilog 13,
+Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 PDK
+under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` (for the layout
 script), Python 3 with NumPy, SciPy, matplotlib and pytest, and `signoff`, the
 sign-off tool. `signoff` judges every row of the specification at every corner
 from our benches, and checks the drawn blocks' DRC and LVS. Only a last line of
@@ -100,6 +123,9 @@ listed in `signoff/pending`, and the IP is not signed off while it is.
 |---|---|
 | `spice/` | One subcircuit per block, and the analog top `addquen.spice` |
 | `layout/` | The klayout.db script that draws the preamplifier and core, and its plot |
+| `model/` | The real-number SystemVerilog model of the comparator |
+| `rtl/`, `tb/` | The test-mode logic, and the Icarus testbenches of the logic and the model |
+| `flow/` | The OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice decks and Python command benches |
 | `addquen/` | Python measurements used by the benches |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
