@@ -236,5 +236,5 @@ Preamplifier gain hot at 0.1 V common mode
   leaves saturation. Every crossing still meets the function and delay rows.
   Four attempts are recorded with the attempts on the preamplifier gain at the
   hot crossings. A bias change alone fixes ff but not fs, and the one design
-  that meets both on the schematic (22 kOhm loads) costs the window row most
-  of its margin.
+  that meets both (22 kOhm loads, 3.05 at fs once drawn) takes the window row
+  to 27.7% at tt extracted, over its 25%.

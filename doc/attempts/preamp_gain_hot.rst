@@ -101,11 +101,18 @@ Attempt 4, 22 kOhm loads and XNCAS l=7
   This attempt meets the bound at both crossings on the schematic and keeps the
   main corners, but the slower output pole widens the window. The window row
   reads 23.4% at tt on the schematic (``window``, fitted sigma 0.398 ns against
-  0.323 ns), where the present schematic gives 13.6% and the present
-  extraction 18.3%. Drawing the present blocks added about 5 points, so the
-  drawn attempt would leave the row's 25% with little or no margin. It is not
-  kept, and it was not drawn. The noise estimate, the 40-sample offset and the
-  other crossing benches were not rerun with it.
+  0.323 ns), where the present schematic gives 13.6%.
+
+  It was then drawn, with both load strips at l=45 in the layout script. The
+  front end stays DRC and LVS clean (``signoff run signoff/frontend.toml``,
+  SIGNOFF PASS, preamplifier 2387 um2). With the preamplifier extracted, the
+  gain is 3.05 and 3.57 at fs_hot and 3.88 and 4.14 at ff_hot_low
+  (``preamp_ac``, output pole 0.26 GHz at fs_hot), so the bound holds. The
+  window row, however, reads 27.7% at tt extracted (``window``, fitted sigma
+  0.564 ns against 0.442 ns) against its limit of 25%, where the present
+  design gives 18.3%. Not kept, because it fails a row of the specification.
+  The noise estimate, the 40-sample offset and the other crossing benches were
+  not rerun with it.
 
 Analysis
   At fs_hot the pair needs its drain about 0.2 V below its source, which sits
@@ -115,7 +122,6 @@ Analysis
   can fix ff_hot_low (attempt 1) but not fs_hot. What works is gain margin in
   the preamplifier, which lets the fold node move down into the sinks' knee.
   The 22 kOhm loads pay for it with a lower output pole, which moves the design
-  review's pole target further away and takes most of the window row's
-  margin. Lower-Vdsat sinks (l=2 from their own reference) would widen the
+  review's pole target further away and, once drawn, breaks the window row. Lower-Vdsat sinks (l=2 from their own reference) would widen the
   window instead of trading within it, but they need a new bias line into the
   preamplifier and give more offset from the sinks.
