@@ -88,9 +88,12 @@ CI through ``signoff run signoff/addquen.toml``.
      - Each step starts from an operating point with CLK low and runs
        through one rising edge.
      - ``make review-offset``: one-edge against three-cycle search on three
-       samples at ss_hot; the wall time of CI in the README.
+       samples at ss_hot; the wall time of CI in the README. The testmode
+       row runs the offset row's own one-edge search on each of its 20
+       samples (CI).
      - The two searches agree within 0.039 mV on all three samples (limit
-       0.05 mV). One search step takes about 0.3 s against 1.4 s.
+       0.05 mV). One search step takes about 0.3 s against 1.4 s. CI took
+       871 s on 8 cores with the model and testmode rows in it.
 
 Power, strobe and drawn front end
 ---------------------------------
@@ -189,12 +192,24 @@ their schematic, unless the row says schematic.
    * - At 0.1 V common mode, hot with fast NMOS, the preamplifier's input
        pair leaves saturation as the fold nodes rise to 0.45 V.
      - medium
-     - NCAS lowered again after the bias bank change (XNCAS l=9). A cascode
-       bias that follows the sinks' Vdsat is the real fix.
+     - NCAS lowered again after the bias bank change (XNCAS l=9). Four
+       further attempts are recorded with the attempts on the preamplifier
+       gain at the hot crossings.
      - ``preamp_ac`` at the crossings (``make crossings``)
      - Gain 1.94 at fs_hot, 2.83 at ff_hot_low (1.60 at fs_hot before this
        change). Open, in ``signoff/pending``. The function and delay rows
-       hold at every crossing.
+       hold at every crossing. 22 kOhm loads reach 3.05 at fs_hot once
+       drawn but take the window row to 27.7% at tt, extracted.
+
+Test mode
+---------
+
+The review found two points of the test mode sound, and each now has a run.
+OUT is sampled on the falling edge. The stock flow times it with OUT arriving
+1 to 3 ns after the rising edge at the slow and fast corners with a 5% derate,
+and the worst setup slack is 3.27 ns (``flow``, CI). Counts of 0 and 64 fit the
+7-bit frame. The logic bench reads 0, 1, 32, 63 and 64 back from SDO with no
+failure (``logic``, CI), and the planted count that wraps at 63 fails it.
 
 Self-biased blocks and feedback
 -------------------------------

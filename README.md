@@ -37,22 +37,22 @@ the row names, with its place in parentheses.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| function_typical, wrong decisions of 66 | 0 | 0 (tt, vcm 0.1 and 0.5) | met |
-| function, wrong decisions of 66 | 0 | 0 (all four corners) | met |
+| function_typical, wrong decisions of 66 | 0 | 0 (tt, vcm 0.1 and 0.5) | met, extracted |
+| function, wrong decisions of 66 | 0 | 0 (all four corners) | met, extracted |
 | delay, 5 mV overdrive | 3 ns | 2.55 ns (ss_hot), 1.99 ns (tt) | met, extracted |
-| offset_sigma, 40 samples | 6 mV | 4.47 mV (ss_hot, vcm 0.1) | met |
-| yield, 40 samples at +-25 mV | 0 wrong | 0 (ss_cold, ss_hot) | met |
+| offset_sigma, 40 samples | 6 mV | 4.47 mV (ss_hot, vcm 0.1) | met, extracted |
+| yield, 40 samples at +-25 mV | 0 wrong | 0 (ss_cold, ss_hot) | met, extracted |
 | window, sigma error | 25% | 18.3% (tt) | met, extracted |
-| power | 300 uW | 239 uW (tt) | met |
+| power | 300 uW | 239 uW (tt) | met, extracted |
 | model_delay, model against transistors at 5 mV | 15% | 2.06% (ff_cold), 1.14% (tt) | met, model and extracted |
 | testmode_offset, 5 samples per corner | 1 mV | 0.14 mV (ss_hot), 0.09 mV (tt) | met, model and logic |
 | logic_bench, failures | 0 | 0 (14 frames) | met, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | met, Icarus |
 | flow_violations | 0 | 0 | met, sky130hd |
-| flow_setup_slack, slow and fast, 5% derate | at least 0 | 3.27 ns (slow) | met |
-| flow_hold_slack, slow and fast, 5% derate | at least 0 | 0.121 ns (fast) | met |
-| noise (stretch), estimate from .noise | 0.6 mV | 0.56 mV (ss_hot), 0.50 mV (tt) | met |
-| delay_2mv (stretch) | 1.5 ns | 2.59 ns (ss_hot), 2.01 ns (tt) | missed |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 | 3.27 ns (slow) | met, sky130hd |
+| flow_hold_slack, slow and fast, 5% derate | at least 0 | 0.121 ns (fast) | met, sky130hd |
+| noise (stretch), estimate from .noise | 0.6 mV | 0.56 mV (ss_hot), 0.50 mV (tt) | met, extracted |
+| delay_2mv (stretch) | 1.5 ns | 2.59 ns (ss_hot), 2.01 ns (tt) | missed, extracted |
 | preamp_gain (own row, `signoff/frontend.toml`) | at least 3.0 | 3.44 (tt), 3.46 (ff_cold) | met, extracted |
 | drawn preamplifier and core | DRC and LVS clean | 0 errors in Magic and KLayout, LVS match | met |
 
