@@ -169,12 +169,12 @@ def transistor_offset(vcm, name="offset"):
 def gains(vcm, name="gains"):
     """Preamplifier gain and the core's gm_in/G at DC, clock low."""
     lines = [".control", "save v(inp) v(inn) v(po) v(pon) v(co) v(con)",
+             f"alterparam vcm={vcm:.6g}", "reset",
              f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
              "let preamp_gain = mag((v(po) - v(pon))/(v(inp) - v(inn)))",
              "let core_gain = mag((v(co) - v(con))/(v(po) - v(pon)))",
              "print preamp_gain core_gain", ".endc", ".end"]
-    circuit_text = core_timing.BLOCK_CIRCUIT.replace("vcm=0.3", f"vcm={vcm:.6g}") + GAINS_INPUTS
-    body = core_timing.includes() + "\n" + circuit_text
+    body = core_timing.includes() + "\n" + core_timing.BLOCK_CIRCUIT + GAINS_INPUTS
     output = spice.run(spice.write_deck(name, body + "\n".join(lines), "* addquen DC gains"))
     figures = spice.parse_figures(output, names={"preamp_gain", "core_gain"})
     for key in ("preamp_gain", "core_gain"):
@@ -184,15 +184,14 @@ def gains(vcm, name="gains"):
 
 
 def latch_deck(levels, common, r_load, name):
-    lines = [".control", "save v(strobe) v(out)"]
+    lines = [".control", "save v(strobe) v(out)",
+             f"alterparam common={common:.6g}", f"alterparam rload={r_load:.6g}"]
     for index, level in enumerate(levels):
         for sign, label in ((1, "p"), (-1, "n")):
             lines += [f"alterparam level={level:.6g}", f"alterparam sign={sign}", "reset",
                       "tran 2p 17n 0 5p", f"wrdata {name}_{index}_{label}.txt v(strobe) v(out)"]
     lines += [".endc", ".end"]
-    circuit_text = LATCH_CIRCUIT.replace("common=15u", f"common={common:.6g}").replace(
-        "rload=10k", f"rload={r_load:.6g}")
-    return core_timing.includes() + "\n" + circuit_text + "\n".join(lines)
+    return core_timing.includes() + "\n" + LATCH_CIRCUIT + "\n".join(lines)
 
 
 def latch_delays(folder, name, levels, vdd):
@@ -219,7 +218,7 @@ def latch(common, r_load, name="latch"):
                             "* addquen latch delay against input")
     spice.run(deck)
     delays = latch_delays(deck.parent, name, LATCH_LEVELS, vdd)
-    return fits.fit_delay(np.array(LATCH_LEVELS), delays), delays
+    return fits.fit_delay(np.array(LATCH_LEVELS), delays)
 
 
 @dataclass
@@ -234,7 +233,7 @@ def shared(name="model"):
     """Core timing, latch and noise, from block simulations on this netlist."""
     timing = core_timing.measure(f"{name}_timing")
     common = (float(os.environ["SIGNOFF_VDD"]) - timing.common_at_strobe) / timing.r_load
-    latch_fit, _ = latch(common, timing.r_load, f"{name}_latch")
+    latch_fit = latch(common, timing.r_load, f"{name}_latch")
     noise_rms = noise.simulate(timing, f"{name}_noise")["noise_mv"] * 1e-3
     return Shared(timing=timing, latch=latch_fit, noise=noise_rms)
 

@@ -13,28 +13,18 @@ DELAY_BENCH = ROOT / "tb" / "addquen_delay_tb.sv"
 SETTLE_CYCLES = 2
 
 
-def parameter_text(value):
-    """A parameter value as Icarus reads it on its command line."""
-    if isinstance(value, (bool, np.bool_)):
-        raise ValueError("a model parameter can't be a truth value")
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    value = float(value)
-    if not np.isfinite(value):
-        raise ValueError(f"parameter value {value}")
-    return f"{value:.9e}"
-
-
-def run_model(sources, top, parameters, folder, name):
-    """Compile the sources with `-P top.NAME=value` for each parameter, run, return the output."""
+def run_model(sources, top, parameters, folder, name, plusargs=()):
+    """Compile the sources with the model's parameters set in `top.model`, run, return the output."""
     folder = Path(folder)
     for source in sources:
         if not Path(source).is_file():
             raise spice.SpiceError(f"missing source {source}")
-    overrides = [f"-P{top}.{key}={parameter_text(value)}" for key, value in parameters.items()]
-    testmode_sim.run_icarus(["iverilog", "-g2012", "-s", top, "-o", f"{name}.vvp", *overrides,
-                             *map(str, sources)], folder, f"{name}.compile.log")
-    return testmode_sim.run_icarus(["vvp", "-n", f"{name}.vvp"], folder, f"{name}.log")
+    setting = folder / f"{name}_parameters.sv"
+    setting.write_text(testmode_sim.parameter_module(parameters, f"{top}.model"))
+    testmode_sim.run_icarus(["iverilog", "-g2012", "-s", top, "-s", testmode_sim.PARAMETERS_TOP,
+                             "-o", f"{name}.vvp", *map(str, sources), setting.name],
+                            folder, f"{name}.compile.log")
+    return testmode_sim.run_icarus(["vvp", "-n", f"{name}.vvp", *plusargs], folder, f"{name}.log")
 
 
 def edge_delays(output, cycles):
@@ -63,7 +53,6 @@ def edge_delays(output, cycles):
 
 def model_delay(parameters, overdrive, folder, name="model_delay", cycles=8):
     """Worst of the model's rise and fall delays (s) at the given overdrive (V)."""
-    values = dict(parameters)
-    values.update(OVERDRIVE=float(overdrive), CYCLES=int(cycles))
-    output = run_model([MODEL, DELAY_BENCH], "addquen_delay_tb", values, folder, name)
+    plusargs = [f"+overdrive={float(overdrive):.9e}", f"+cycles={int(cycles)}"]
+    output = run_model([MODEL, DELAY_BENCH], "addquen_delay_tb", parameters, folder, name, plusargs)
     return max(edge_delays(output, cycles))

@@ -109,13 +109,13 @@ let resistor_probe_volts = v(rn)
 print resistor_probe_volts
 noise v(co,con) vin dec 20 1k 100g
 setplot noise1
-wrdata noise_core.txt inoise_spectrum
+wrdata {name}_core.txt inoise_spectrum
 noise v(po,pon) vin dec 20 1k 100g
 setplot noise3
-wrdata noise_preamp.txt inoise_spectrum
+wrdata {name}_preamp.txt inoise_spectrum
 noise v(rn) irn dec 10 1k 1meg
 setplot noise5
-wrdata noise_resistor.txt onoise_spectrum
+wrdata {name}_resistor.txt onoise_spectrum
 .endc
 .end
 """
@@ -125,8 +125,7 @@ def simulate(timing, name="noise"):
     """Noise figures (mV, nV/rtHz, ns) through the window of the given core timing."""
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     sigma = window.sigma_theory(timing.t_f, timing.tau0)
-    control = CONTROL.replace("noise_core.txt", f"{name}_core.txt").replace(
-        "noise_preamp.txt", f"{name}_preamp.txt").replace("noise_resistor.txt", f"{name}_resistor.txt")
+    control = CONTROL.format(name=name)
     body = core_timing.includes() + "\n" + core_timing.BLOCK_CIRCUIT + NOISE_CIRCUIT + control
     deck = spice.write_deck(name, body, "* addquen input-referred noise")
     output = spice.run(deck)

@@ -30,8 +30,8 @@ class SimulationError(RuntimeError):
     pass
 
 
-def parameter_module(parameters):
-    """A root module that sets the model's parameters in the sweep testbench."""
+def parameter_module(parameters, instance=f"{SWEEP_TOP}.model"):
+    """A root module that sets the model's parameters in the instance named."""
     lines = [f"module {PARAMETERS_TOP};"]
     for name, value in parameters.items():
         if not isinstance(name, str) or not IDENTIFIER.match(name):
@@ -44,7 +44,7 @@ def parameter_module(parameters):
             if not math.isfinite(value):
                 raise ValueError(f"model parameter {name} = {value!r} is not finite")
             text = repr(float(value))
-        lines.append(f"  defparam {SWEEP_TOP}.model.{name} = {text};")
+        lines.append(f"  defparam {instance}.{name} = {text};")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 

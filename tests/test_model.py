@@ -123,13 +123,15 @@ def test_edge_delays_garbled(lines):
         model_sim.edge_delays("\n".join(lines), 4)
 
 
-def test_parameter_text():
-    assert model_sim.parameter_text(np.float64(4.25e-10)) == "4.250000000e-10"
-    assert model_sim.parameter_text(np.int64(3)) == "3"
-    with pytest.raises(ValueError):
-        model_sim.parameter_text(float("nan"))
-    with pytest.raises(ValueError):
-        model_sim.parameter_text(True)
+def test_parameter_values_must_be_numbers(tmp_path):
+    for bad in (float("nan"), True, "1e-9"):
+        with pytest.raises(ValueError):
+            model_sim.model_delay(dict(BASE, T_L=bad), 5e-3, tmp_path)
+
+
+def test_unknown_parameter_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        model_sim.model_delay(dict(BASE, T_LATCH=0.4e-9), 5e-3, tmp_path)
 
 
 # the model itself, against its equations

@@ -188,3 +188,31 @@ def test_wrdata_garbled(tmp_path):
     nan.write_text(" 0.0 1.0\n 1.0 nan\n")
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(nan)
+
+
+# mismatch switched off after the header
+
+SWITCH_HEADER = ".param mc_mm_switch=1\n"
+SWITCH_BODY = """
+V1 top 0 dc {mc_mm_switch}
+X1 top middle divider
+.control
+op
+let switch_value = v(top)
+print switch_value
+.endc
+"""
+
+
+@pytest.mark.parametrize("nominal, expected", [(False, 1.0), (True, 0.0)])
+def test_nominal_devices_turns_the_switch_off(bench, monkeypatch, nominal, expected):
+    header = bench / "header.spice"
+    header.write_text(SWITCH_HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    if nominal:
+        with spice.nominal_devices():
+            deck = spice.write_deck("switch", SWITCH_BODY, "mismatch switch")
+    else:
+        deck = spice.write_deck("switch", SWITCH_BODY, "mismatch switch")
+    assert spice.parse_figures(spice.run(deck))["switch_value"] == expected
+    assert spice.MISMATCH == [True]
