@@ -93,7 +93,7 @@ CI through ``signoff run signoff/addquen.toml``.
        samples (CI).
      - The two searches agree within 0.039 mV on all three samples (limit
        0.05 mV). One search step takes about 0.3 s against 1.4 s. CI took
-       871 s on 8 cores with the model and testmode rows in it.
+       749 s on 8 cores with the model and testmode rows in it.
 
 Power, strobe and drawn front end
 ---------------------------------

@@ -75,8 +75,8 @@ ramp and strobe 21.8, latch 5.3 (`power_blocks`). `doc/design_review.rst`
 lists each finding with its figure, `doc/crossings.rst` the corner crossings,
 and `signoff/pending` every open item.
 
-CI took 871 s on 8 cores (wall time printed by `.ci/run` on a clean clone), of which
-the rows of `signoff/addquen.toml` took 791 s and its planted faults 63 s. Both
+CI took 749 s on 8 cores (wall time printed by `.ci/run` on a clean clone), of which
+the rows of `signoff/addquen.toml` took 676 s and its planted faults 55 s. Both
 configurations end with `SIGNOFF PASS`. What stays in `signoff/pending` is the
 stretch row delay_2mv, and three targets of the design review and the corner
 crossings that are not rows of the specification, each with at least three
