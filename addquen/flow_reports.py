@@ -5,6 +5,10 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 
+# Where the stock flow puts each kind of output under its work folder
+STAGE = "sky130hd/addquen_testmode/base"
+FINAL_RESULTS = ("6_final.odb", "6_final.gds")
+
 VIOLATION = re.compile(r"violation type: \S.*")
 BOX = re.compile(r"\tbbox = \([-\d.]+, [-\d.]+\) - \([-\d.]+, [-\d.]+\) on Layer \S+")
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -129,3 +133,26 @@ def worst_slacks(slack_report, corners=CORNERS):
     """Worst setup and hold slack (ns) over the corners."""
     worst = corner_slacks(read(slack_report), corners, Path(slack_report).name)
     return min(worst["setup"].values()), min(worst["hold"].values())
+
+
+def flow_figures(work):
+    """Route violations and the worst setup and hold slack (ns) from a flow's work folder.
+
+    The final layout must be there, every log free of timer warnings, and
+    the route and slack reports readable.
+    """
+    work = Path(work)
+    results, logs, reports = (work / kind / STAGE for kind in ("results", "logs", "reports"))
+    for result in FINAL_RESULTS:
+        if not (results / result).is_file():
+            raise ValueError(f"the flow left no {results / result}")
+    found = sorted(logs.glob("*.log"))
+    if not found:
+        raise ValueError(f"the flow left no logs in {logs}")
+    for log in found:
+        warnings = timing_warnings(log.read_text())
+        if warnings:
+            raise ValueError(f"{log}: {warnings[0]}")
+    violations = route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
+    setup, hold = worst_slacks(reports / "6_corner_slack.rpt")
+    return violations, setup, hold

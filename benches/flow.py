@@ -10,10 +10,6 @@ sys.path.insert(0, str(ROOT))
 from addquen import flow_reports  # noqa: E402
 
 WORK = Path("build/flow")
-STAGE = "sky130hd/addquen_testmode/base"
-REPORTS = WORK / "reports" / STAGE
-LOGS = WORK / "logs" / STAGE
-RESULTS = WORK / "results" / STAGE
 TAIL_LINES = 30
 
 
@@ -33,21 +29,7 @@ def run_flow():
 
 def main():
     run_flow()
-    for result in ("6_final.odb", "6_final.gds"):
-        if not (ROOT / RESULTS / result).is_file():
-            raise RuntimeError(f"the flow left no {RESULTS / result}")
-
-    logs = sorted((ROOT / LOGS).glob("*.log"))
-    if not logs:
-        raise RuntimeError(f"the flow left no logs in {LOGS}")
-    for log in logs:
-        warnings = flow_reports.timing_warnings(log.read_text())
-        if warnings:
-            raise RuntimeError(f"{LOGS / log.name}: {warnings[0]}")
-
-    violations = flow_reports.route_violations(ROOT / REPORTS / "5_route_drc.rpt",
-                                               ROOT / LOGS / "5_2_route.log")
-    setup, hold = flow_reports.worst_slacks(ROOT / REPORTS / "6_corner_slack.rpt")
+    violations, setup, hold = flow_reports.flow_figures(ROOT / WORK)
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")

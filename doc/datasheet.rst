@@ -263,9 +263,26 @@ With TM high, the logic samples OUT on every falling clock edge and counts the
 ones among 64 decisions. It then sends a frame on SDO, one bit per clock: a
 start bit (1), then the 7-bit count, MSB first. The next counting window
 starts on the clock after the last bit, so a frame repeats every 72 clocks
-(1.44 us at 50 MHz). While the frame is sent, decisions are not counted. TM
-low clears every register at once and holds SDO low, and the first window
-starts two falling edges after TM rises.
+(1.44 us at 50 MHz). While the frame is sent, decisions are not counted, and
+SDO is high only while a frame is sent. TM low clears every register at once
+and holds SDO low.
+
+To enter test mode, hold TM low over at least one falling edge of CLK, then
+raise it. Counting the falling edges from the first one after TM rises, the
+logic waits on the edges 1 and 2, counts the decisions of the edges 3 to 66,
+and sends the first start bit on the edge 66. That first frame is right, and
+so is every frame after it.
+
+Without that sequence, with TM high from power-up, the registers start at
+random values. The first frame may then hold a wrong count, be cut short or
+hold one of its bits for up to three clocks, and it need not come 72 clocks
+before the next. Every frame after it is right and 72 clocks from the one
+before. The second frame's start bit is the first high bit on SDO after SDO
+has stayed low for 64 clocks, counted after the first frame's first high
+bit, and it comes by the 202nd falling edge with TM high. The ``logic`` bench
+checks this for every start value of the control registers (release_sync,
+sending, step), each once with ones and frame at random and once with frame
+zero, on random decisions.
 
 To read the offset, production test holds INP - INN at each DC level of a
 sweep, in steps of 0.5 mV or finer, reads one frame at each, and takes the
@@ -276,8 +293,9 @@ on each mismatch sample and the corner's timing, gains and noise.
 
 .. image:: plots/testmode_count.png
 
-The hardened logic has 109 cells (24 flip-flops) in 1256 um2 of cells on a
-55.8 by 55.8 um die (``make flow``).
+The hardened logic has 124 cells (24 flip-flops) and 31 tap cells, 1320 um2
+of cells with the taps, on a 57.6 by 57.6 um die (``signoff sim
+signoff/addquen.toml flow``, from its final report and floorplan log).
 
 Supply current by block
 -----------------------

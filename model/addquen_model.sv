@@ -1,20 +1,25 @@
 // Real-number model of the Addquen comparator, in SI units (s, V).
 `timescale 1s/1fs
 
+// Every parameter defaults to a value that no real setting takes, so the
+// model can stop at time 0 on one left unset.
+`define ADDQUEN_UNSET (-1.0e300)
+`define ADDQUEN_UNSET_SEED (-2147483647 - 1)
+
 module addquen_model #(
-  parameter real A_PRE = 3.0,          // preamplifier gain
-  parameter real GM_IN_OVER_G = 1.0,   // core input pair gm over the load conductance g0
-  parameter real T_F = 1.0e-9,         // tail ramp, +G to -G
-  parameter real TAU0 = 0.1e-9,        // C/g0 of the core
-  parameter real T_START = 0.3e-9,     // clock edge to ramp start (t_0)
-  parameter real T_B = 1.1e-9,         // ramp start to STROBE
-  parameter real T_L = 0.4e-9,         // STROBE to OUT, large input
-  parameter real TAU_L = 0.1e-9,       // regeneration time constant of the sense stage
-  parameter real V_L = 0.1,            // core differential above which the sense stage is settled
-  parameter real V_SWING = 0.5,        // core differential swing, where A_s v clips
-  parameter real OFFSET = 0.0,         // input offset, the INP - INN where OUT flips
-  parameter real NOISE = 0.0,          // input-referred noise, rms
-  parameter int  SEED = 1
+  parameter real A_PRE = `ADDQUEN_UNSET,         // preamplifier gain
+  parameter real GM_IN_OVER_G = `ADDQUEN_UNSET,  // core input pair gm over the load conductance g0
+  parameter real T_F = `ADDQUEN_UNSET,           // tail ramp, +G to -G
+  parameter real TAU0 = `ADDQUEN_UNSET,          // C/g0 of the core
+  parameter real T_START = `ADDQUEN_UNSET,       // clock edge to ramp start (t_0)
+  parameter real T_B = `ADDQUEN_UNSET,           // ramp start to STROBE, T_F at least
+  parameter real T_L = `ADDQUEN_UNSET,           // STROBE to OUT, large input
+  parameter real TAU_L = `ADDQUEN_UNSET,         // regeneration time constant of the sense stage
+  parameter real V_L = `ADDQUEN_UNSET,           // core differential above which the sense stage is settled
+  parameter real V_SWING = `ADDQUEN_UNSET,       // core differential swing, where A_s v clips
+  parameter real OFFSET = `ADDQUEN_UNSET,        // input offset, the INP - INN where OUT flips
+  parameter real NOISE = `ADDQUEN_UNSET,         // input-referred noise, rms
+  parameter int  SEED = `ADDQUEN_UNSET_SEED
 ) (
   input  logic CLK,
   input  real  VIN,                    // INP - INN
@@ -47,6 +52,26 @@ module addquen_model #(
     return T_START + T_B + T_L + TAU_L * $ln(V_L / core);
   endfunction
 
+  // every parameter set, and the strobe no earlier than the ramp's end
+  initial begin
+    if (A_PRE == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter A_PRE is not set");
+    if (GM_IN_OVER_G == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter GM_IN_OVER_G is not set");
+    if (T_F == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter T_F is not set");
+    if (TAU0 == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter TAU0 is not set");
+    if (T_START == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter T_START is not set");
+    if (T_B == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter T_B is not set");
+    if (T_L == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter T_L is not set");
+    if (TAU_L == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter TAU_L is not set");
+    if (V_L == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter V_L is not set");
+    if (V_SWING == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter V_SWING is not set");
+    if (OFFSET == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter OFFSET is not set");
+    if (NOISE == `ADDQUEN_UNSET) $fatal(1, "addquen_model: parameter NOISE is not set");
+    if (SEED == `ADDQUEN_UNSET_SEED) $fatal(1, "addquen_model: parameter SEED is not set");
+    if (T_B < T_F)
+      $fatal(1, "addquen_model: T_B = %g s is less than T_F = %g s, the strobe comes before the ramp's end",
+             T_B, T_F);
+  end
+
   initial OUT = 1'b0;
 
   always @(posedge CLK) begin
@@ -58,3 +83,6 @@ module addquen_model #(
     OUT <= #(delay) (v > 0.0);
   end
 endmodule
+
+`undef ADDQUEN_UNSET
+`undef ADDQUEN_UNSET_SEED

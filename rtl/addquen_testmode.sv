@@ -3,6 +3,10 @@
 // edge and the ones among 64 decisions are counted. The count then leaves on SDO
 // as a start bit and seven bits, MSB first, one bit per clock, and the next frame
 // begins. TM low clears every register at once and holds SDO low.
+//
+// SDO is high only while a frame is sent, and the count of ones is cleared as
+// a frame's sending ends. Registers that start at random with TM high (TM not
+// yet low over a falling clock edge) then spoil at most the first frame.
 
 module addquen_testmode (
   input  logic CLK,
@@ -37,7 +41,6 @@ module addquen_testmode (
         if (step == 6'(DECISIONS - 1)) begin
           sending <= 1'b1;
           step    <= '0;
-          ones    <= '0;
           frame   <= {1'b1, ones + COUNT_BITS'(OUT)};
         end else begin
           ones <= ones + COUNT_BITS'(OUT);
@@ -48,9 +51,10 @@ module addquen_testmode (
         if (step == 6'(COUNT_BITS)) begin
           sending <= 1'b0;
           step    <= '0;
+          ones    <= '0;
         end
       end
     end
 
-  assign SDO = TM & frame[COUNT_BITS];
+  assign SDO = TM & sending & frame[COUNT_BITS];
 endmodule

@@ -11,6 +11,7 @@ module addquen_delay_tb;
   logic out;
   real  edge_time;
 
+  // parameters from the defparam module of addquen/model_sim.py
   addquen_model model (.CLK(clock), .VIN(vin), .OUT(out));
 
   // clock, and the input's sign flipped mid-way between edges

@@ -10,12 +10,32 @@ module addquen_logic_tb;
   localparam int FRAME_CLOCKS = DECISIONS + FRAME_BITS;
   localparam int START_LIMIT = 200;
 
+  // Frame latency, in falling edges counted from the first one after TM rises
+  // (1): release_sync takes the edges 1 and 2, the decisions of the edges 3 to
+  // 66 are counted, and the edge 66 also sends the start bit.
+  localparam int RELEASE_EDGES = 2;
+  localparam int FIRST_START = RELEASE_EDGES + DECISIONS;
+
+  // Registers that start at random: every value of release_sync, sending and
+  // step, each once with ones and frame at random and once with ones at random
+  // and frame zero, so that a sending phase under way shows nothing on SDO.
+  // Each such segment keeps TM high for RANDOM_EDGES falling edges, enough for
+  // three frames from the latest second start bit (the 202nd edge,
+  // SECOND_START_LIMIT in addquen/logic_bench.py).
+  localparam int CONTROL_STATES = 4 * 2 * 64;
+  localparam int RANDOM_EDGES = 202 + 2 * FRAME_CLOCKS + FRAME_BITS;
+
   logic CLK = 1'b0;
   logic TM = 1'b0;
   real  VIN = ZERO;
   wire  OUT, SDO;
 
-  addquen_model model (.CLK(CLK), .VIN(VIN), .OUT(OUT));
+  // model at tt, as in the datasheet's parameter table, with no offset
+  addquen_model #(
+    .A_PRE(3.51), .GM_IN_OVER_G(1.03), .T_F(0.918e-9), .TAU0(0.426e-9),
+    .T_START(0.495e-9), .T_B(1.099e-9), .T_L(0.362e-9), .TAU_L(0.025e-9),
+    .V_L(0.194), .V_SWING(0.357), .OFFSET(0.0), .NOISE(0.50e-3), .SEED(1)
+  ) model (.CLK(CLK), .VIN(VIN), .OUT(OUT));
   addquen_testmode testmode (.CLK(CLK), .TM(TM), .OUT(OUT), .SDO(SDO));
 
   always #(HALF_PERIOD) CLK = ~CLK;
@@ -25,9 +45,14 @@ module addquen_logic_tb;
   int record = 0;
   int expected = 0;
 
-  // TM and SDO once per clock, steady at the rising edge
+  // OUT as the logic took it on the last falling edge. OUT moves only some
+  // nanoseconds after a rising edge, so the logic and this block see one level.
+  logic taken = 1'bx;
+  always @(negedge CLK) taken = OUT;
+
+  // TM, SDO and the decision taken, once per clock, steady at the rising edge
   always @(posedge CLK)
-    if (record != 0) $fdisplay(record, "%b %b", TM, SDO);
+    if (record != 0) $fdisplay(record, "%b %b %b", TM, SDO, taken);
 
   // SDO low whenever TM is low, 1 ps after any change and at every clock edge
   always @(TM or SDO) begin
@@ -95,20 +120,86 @@ module addquen_logic_tb;
     end
   endtask
 
-  // Raise TM away from both clock edges, with a steady input for the first frame
+  // Raise TM away from both clock edges, with a steady input for the first
+  // frame, and check that its start bit comes on the falling edge FIRST_START.
   task automatic raise_tm(real level);
+    int edges;
     VIN = level;
     @(posedge CLK);
     #3 TM = 1'b1;
     segment++;
-    next_start();
+    edges = 0;
+    do begin
+      @(negedge CLK);
+      #1;
+      edges++;
+    end while (SDO !== 1'b1 && edges < START_LIMIT);
+    if (edges != FIRST_START) begin
+      errors++;
+      if (SDO === 1'b1)
+        $display("%t: first start bit on falling edge %0d after TM rose, expected %0d",
+                 $realtime, edges, FIRST_START);
+      else
+        $display("%t: no start bit within %0d clocks of TM rising", $realtime, START_LIMIT);
+    end
     expect_count(level > 0.0 ? DECISIONS : 0);
+  endtask
+
+  // Random decisions, one input per clock, while random_inputs is set
+  int input_seed = 7;
+  bit random_inputs = 1'b0;
+  always @(negedge CLK)
+    if (random_inputs) #1 VIN = $random(input_seed) & 1 ? ONE : ZERO;
+
+  // TM high with the registers at the values given, as after a power-up with
+  // TM never low over a falling edge. TM rises and the values are forced
+  // before the next falling edge, then released while TM stays high.
+  int register_seed = 3;
+  logic [1:0] start_sync;
+  logic       start_sending;
+  logic [5:0] start_step;
+  logic [6:0] start_ones;
+  logic [7:0] start_frame;
+
+  task automatic random_start(int state, bit frame_zero);
+    start_sync = state[1:0];
+    start_sending = state[2];
+    start_step = state[8:3];
+    start_ones = 7'($random(register_seed));
+    start_frame = frame_zero ? 8'd0 : 8'($random(register_seed));
+    random_inputs = 1'b1;
+    @(posedge CLK);
+    #3 TM = 1'b1;
+    segment++;
+    $fdisplay(expected, "%0d random", segment);
+    force testmode.release_sync = start_sync;
+    force testmode.sending = start_sending;
+    force testmode.step = start_step;
+    force testmode.ones = start_ones;
+    force testmode.frame = start_frame;
+    #1;
+    release testmode.release_sync;
+    release testmode.sending;
+    release testmode.step;
+    release testmode.ones;
+    release testmode.frame;
+    if (testmode.release_sync !== start_sync || testmode.sending !== start_sending
+        || testmode.step !== start_step || testmode.ones !== start_ones
+        || testmode.frame !== start_frame) begin
+      errors++;
+      $display("%t: the registers did not keep the values forced into them", $realtime);
+    end
+    repeat (RANDOM_EDGES) @(negedge CLK);
+    #5 TM = 1'b0;
+    random_inputs = 1'b0;
+    repeat (2) @(negedge CLK);
   endtask
 
   int rising[5] = '{0, 1, 32, 63, 64};
   int falling[5] = '{64, 63, 32, 1, 0};
 
   initial begin
+    $timeformat(-9, 3, " ns", 0);
     record = $fopen("logic_record.txt", "w");
     expected = $fopen("logic_expected.txt", "w");
     if (record == 0 || expected == 0) $fatal(1, "cannot open the record files");
@@ -134,8 +225,17 @@ module addquen_logic_tb;
     repeat (5) @(negedge CLK);
     raise_tm(ONE);
     drive_frame(1);
-
     repeat (2 * FRAME_BITS) @(negedge CLK);
+    #5 TM = 1'b0;
+    repeat (5) @(negedge CLK);
+
+    // registers at random with TM high
+    for (int state = 0; state < CONTROL_STATES; state++) begin
+      random_start(state, 1'b0);
+      random_start(state, 1'b1);
+    end
+
+    repeat (2) @(negedge CLK);
     $fdisplay(record, "end %0d", errors);
     $fclose(record);
     $fclose(expected);

@@ -1,4 +1,6 @@
-// Reset test of the test-mode logic: SDO must never be X or Z.
+// Reset test of the test-mode logic: SDO must never be X or Z, and no register
+// may be X or Z from the first falling clock edge (1 to 0) with TM low on.
+// Before that edge the registers may be unknown, as at a power-up.
 `timescale 1ns/1ps
 
 module addquen_reset_tb;
@@ -48,6 +50,43 @@ module addquen_reset_tb;
     end
   end
 
+  // Every register of the logic, on every change and every nanosecond, from
+  // 1 ps after the first falling edge (1 to 0) with TM low
+  int unknown_registers = 0;
+  int register_samples = 0;
+  bit registers_known = 1'b0;
+
+  task automatic check_registers(string when);
+    if (!registers_known) return;
+    register_samples++;
+    if ($isunknown({testmode.release_sync, testmode.sending, testmode.step,
+                    testmode.ones, testmode.frame})) begin
+      unknown_registers++;
+      if (unknown_registers <= 20)
+        $display("%t: unknown register (%s): release_sync %b sending %b step %b ones %b frame %b",
+                 $realtime, when, testmode.release_sync, testmode.sending, testmode.step,
+                 testmode.ones, testmode.frame);
+    end
+  endtask
+
+  always @(testmode.release_sync or testmode.sending or testmode.step or testmode.ones
+           or testmode.frame)
+    check_registers("change");
+
+  logic last_clock = 1'bx;
+  initial begin
+    forever begin
+      @(CLK);
+      if (last_clock === 1'b1 && CLK === 1'b0 && TM === 1'b0) break;
+      last_clock = CLK;
+    end
+    #0.001 registers_known = 1'b1;
+    forever begin
+      check_registers("sample");
+      #1;
+    end
+  end
+
   task automatic next_start();
     int clocks;
     clocks = 0;
@@ -74,6 +113,7 @@ module addquen_reset_tb;
   endtask
 
   initial begin
+    $timeformat(-9, 3, " ns", 0);
     // power-up with TM low and OUT unknown for several clocks
     repeat (6) @(negedge CLK);
     raise_tm();
@@ -91,8 +131,10 @@ module addquen_reset_tb;
     raise_tm();
     repeat (2 * FRAME_CLOCKS) @(negedge CLK);
 
-    $display("reset_samples %0d", samples);
-    $display("unknown_outputs %0d", unknown);
+    $display("sdo_samples %0d", samples);
+    $display("unknown_sdo %0d", unknown);
+    $display("register_samples %0d", register_samples);
+    $display("unknown_registers %0d", unknown_registers);
     $finish;
   end
 endmodule

@@ -11,6 +11,7 @@ module addquen_sweep_tb;
   real  VIN = 0.0;
   wire  OUT, SDO;
 
+  // parameters from the defparam module of addquen/testmode_sim.py
   addquen_model model (.CLK(CLK), .VIN(VIN), .OUT(OUT));
   addquen_testmode testmode (.CLK(CLK), .TM(TM), .OUT(OUT), .SDO(SDO));
 

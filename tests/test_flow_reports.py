@@ -2,7 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from addquen.flow_reports import corner_slacks, route_violations, timing_warnings, worst_slacks
+import shutil
+
+from addquen.flow_reports import (STAGE, corner_slacks, flow_figures, route_violations, timing_warnings,
+                                  worst_slacks)
 
 FLOW = Path(__file__).resolve().parent / "fixtures" / "flow"
 
@@ -100,3 +103,67 @@ def test_unknown_clock_is_caught():
     # an input delay on a clock that the SDC never made
     warnings = timing_warnings((FLOW / "synth_unknown_clock.log").read_text())
     assert len(warnings) == 1 and "NOCLOCK" in warnings[0]
+
+
+# a flow's work folder, put together from the fixtures
+def work_folder(tmp_path):
+    work = tmp_path / "flow"
+    for kind in ("results", "logs", "reports"):
+        (work / kind / STAGE).mkdir(parents=True)
+    for result in ("6_final.odb", "6_final.gds"):
+        (work / "results" / STAGE / result).write_bytes(b"layout")
+    shutil.copy(FLOW / "synth_clean.log", work / "logs" / STAGE / "1_2_yosys.log")
+    shutil.copy(FLOW / "route_clean.log", work / "logs" / STAGE / "5_2_route.log")
+    shutil.copy(FLOW / "route_drc_clean.rpt", work / "reports" / STAGE / "5_route_drc.rpt")
+    shutil.copy(FLOW / "corner_slack.rpt", work / "reports" / STAGE / "6_corner_slack.rpt")
+    return work
+
+
+def test_flow_figures_known_answer(tmp_path):
+    violations, setup, hold = flow_figures(work_folder(tmp_path))
+    assert violations == 0
+    assert setup == pytest.approx(3.2746, abs=1e-4)
+    assert hold == pytest.approx(0.1212, abs=1e-4)
+
+
+@pytest.mark.parametrize("remove", [
+    f"results/{STAGE}/6_final.odb",
+    f"results/{STAGE}/6_final.gds",
+    f"logs/{STAGE}/5_2_route.log",
+    f"reports/{STAGE}/5_route_drc.rpt",
+    f"reports/{STAGE}/6_corner_slack.rpt",
+])
+def test_flow_figures_with_an_output_missing_fail(tmp_path, remove):
+    work = work_folder(tmp_path)
+    (work / remove).unlink()
+    with pytest.raises(ValueError):
+        flow_figures(work)
+
+
+def test_flow_figures_without_logs_fail(tmp_path):
+    work = work_folder(tmp_path)
+    for log in (work / "logs" / STAGE).glob("*.log"):
+        log.unlink()
+    with pytest.raises(ValueError, match="no logs"):
+        flow_figures(work)
+
+
+def test_flow_figures_stop_on_a_timer_warning(tmp_path):
+    work = work_folder(tmp_path)
+    shutil.copy(FLOW / "synth_unknown_clock.log", work / "logs" / STAGE / "1_2_yosys.log")
+    with pytest.raises(ValueError, match="NOCLOCK"):
+        flow_figures(work)
+
+
+def test_flow_figures_with_a_garbled_slack_report_fail(tmp_path):
+    work = work_folder(tmp_path)
+    shutil.copy(FLOW / "corner_slack_cut.rpt", work / "reports" / STAGE / "6_corner_slack.rpt")
+    with pytest.raises(ValueError, match="slack"):
+        flow_figures(work)
+
+
+def test_flow_figures_count_route_violations(tmp_path):
+    work = work_folder(tmp_path)
+    shutil.copy(FLOW / "route_drc_iter0.rpt", work / "reports" / STAGE / "5_route_drc.rpt")
+    shutil.copy(FLOW / "route_iter0.log", work / "logs" / STAGE / "5_2_route.log")
+    assert flow_figures(work)[0] == 20

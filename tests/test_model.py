@@ -5,10 +5,12 @@ import pytest
 
 from addquen import model_params, model_sim, spice
 from addquen.fits import worst_delay
+from addquen.testmode_sim import SimulationError
 
 NS = 1e-9
 
-BASE = dict(A_PRE=3.0, GM_IN_OVER_G=1.0, T_F=1.0e-9, TAU0=0.1e-9, T_START=0.3e-9, T_B=0.75e-9,
+# T_B = T_F, the earliest strobe the model takes
+BASE = dict(A_PRE=3.0, GM_IN_OVER_G=1.0, T_F=1.0e-9, TAU0=0.1e-9, T_START=0.3e-9, T_B=1.0e-9,
             T_L=0.4e-9, TAU_L=0.1e-9, V_L=0.1, V_SWING=0.5, OFFSET=0.0, NOISE=0.0, SEED=1)
 
 def parameters(**changes):
@@ -21,12 +23,17 @@ def parameters(**changes):
 
 def test_gain_at_strobe_known_answer():
     # T_B = 3 T_F / 4 leaves K_s = 1, and T_F = 10 tau0 gives K_r = sqrt(10 pi)
-    assert parameters().gain_at_strobe() == pytest.approx(3.0 * math.sqrt(10 * math.pi))
+    assert parameters(T_B=0.75e-9).gain_at_strobe() == pytest.approx(3.0 * math.sqrt(10 * math.pi))
 
 
 def test_gain_at_strobe_grows_with_a_later_strobe():
     later = parameters(T_B=0.85e-9).gain_at_strobe()
     assert later == pytest.approx(3.0 * math.sqrt(10 * math.pi) * math.e)
+
+
+def test_gain_at_strobe_of_the_base():
+    # T_B = T_F = 10 tau0 gives K_s = exp(2.5)
+    assert parameters().gain_at_strobe() == pytest.approx(3.0 * math.sqrt(10 * math.pi) * math.exp(2.5))
 
 
 # parameter file
@@ -137,22 +144,51 @@ def test_unknown_parameter_fails(tmp_path):
 # the model itself, against its equations
 
 def test_model_settles_above_knee(tmp_path):
-    # A_s = 3 sqrt(10 pi) = 16.8, so 50 mV holds 0.84 V, clipped at 0.5 V, past V_L
+    # A_s = 3 sqrt(10 pi) exp(2.5) = 205, so 50 mV is clipped at 0.5 V, past V_L
     delay = model_sim.model_delay(BASE, 50e-3, tmp_path)
-    assert delay == pytest.approx(0.3e-9 + 0.75e-9 + 0.4e-9, abs=1e-15)
+    assert delay == pytest.approx(0.3e-9 + 1.0e-9 + 0.4e-9, abs=1e-15)
 
 
 def test_model_regenerates_below_knee(tmp_path):
+    # 0.1 mV holds 20.5 mV, below V_L
     gain = parameters().gain_at_strobe()
-    delay = model_sim.model_delay(BASE, 1e-3, tmp_path)
-    expected = 1.45e-9 + 0.1e-9 * math.log(0.1 / (gain * 1e-3))
+    delay = model_sim.model_delay(BASE, 0.1e-3, tmp_path)
+    expected = 1.7e-9 + 0.1e-9 * math.log(0.1 / (gain * 0.1e-3))
     assert delay == pytest.approx(expected, abs=1e-15)
 
 
-def test_model_offset_moves_the_threshold(tmp_path):
-    # with 2 mV of offset, +-1 mV never flips OUT, so the bench sees too few changes
-    with pytest.raises(ValueError):
-        model_sim.model_delay(dict(BASE, OFFSET=2e-3), 1e-3, tmp_path)
+@pytest.mark.parametrize("offset", [2.7e-3, -1.3e-3])
+def test_model_offset_moves_the_threshold(tmp_path, offset):
+    # INP - INN alternates between +5 and -5 mV, so the model holds 5 mV - OFFSET
+    # before a rise and 5 mV + OFFSET before a fall. A_PRE = 0.1 gives
+    # A_s = 6.8, which keeps both below V_L, where the delay grows by
+    # TAU_L ln 2 for each halving. Twice the offset stops OUT from rising at
+    # +2.7 mV and moves the fall by 43 ps at -1.3 mV; a swapped sign moves both
+    # delays by 120 ps at +2.7 mV and 53 ps at -1.3 mV. Both slips, planted in
+    # a copy of the model, failed this test.
+    values = dict(BASE, A_PRE=0.1, OFFSET=offset)
+    gain = parameters(A_PRE=0.1).gain_at_strobe()
+    overdrive = 5e-3
+    output = model_sim.run_model([model_sim.MODEL, model_sim.DELAY_BENCH], "addquen_delay_tb", values,
+                                 tmp_path, "offset", [f"+overdrive={overdrive:.9e}", "+cycles=8"])
+    rise, fall = model_sim.edge_delays(output, 8)
+    for delay, held in ((rise, overdrive - offset), (fall, overdrive + offset)):
+        assert gain * held < 0.1
+        assert delay == pytest.approx(1.7e-9 + 0.1e-9 * math.log(0.1 / (gain * held)), abs=2e-15)
+
+
+# the model stops at time 0 on a parameter left unset, or on T_B < T_F
+
+@pytest.mark.parametrize("name", list(BASE))
+def test_model_stops_on_a_missing_parameter(tmp_path, name):
+    values = {key: value for key, value in BASE.items() if key != name}
+    with pytest.raises(SimulationError, match=f"FATAL.*parameter {name} is not set"):
+        model_sim.model_delay(values, 5e-3, tmp_path)
+
+
+def test_model_stops_on_a_strobe_before_the_ramp_ends(tmp_path):
+    with pytest.raises(SimulationError, match="FATAL.*T_B = 9e-10 s is less than T_F = 1e-09 s"):
+        model_sim.model_delay(dict(BASE, T_B=0.9e-9), 5e-3, tmp_path)
 
 
 # overdrive sweep waveforms

@@ -7,48 +7,71 @@ from addquen.testmode_sim import (FRAME_CLOCKS, SimulationError, counts_for_inpu
 
 OFFSET_V = 2e-3
 
+# Unequal offsets of both signs: a factor of 2 or a swapped sign on OFFSET
+# moves the threshold by 1.3 mV or more.
+OFFSETS_V = [2.7e-3, -1.3e-3]
 
-def test_noiseless_counts_follow_the_offset(tmp_path):
-    inputs = [OFFSET_V + 0.1e-3, OFFSET_V - 0.1e-3, -20e-3, 20e-3, OFFSET_V]
-    counts = counts_for_inputs({"OFFSET": OFFSET_V}, inputs, tmp_path)
+# The tt column of the model's parameters in doc/datasheet.rst; the model has
+# no defaults, so every run sets them all.
+TT = dict(A_PRE=3.51, GM_IN_OVER_G=1.03, T_F=0.918e-9, TAU0=0.426e-9, T_START=0.495e-9,
+          T_B=1.099e-9, T_L=0.362e-9, TAU_L=0.025e-9, V_L=0.194, V_SWING=0.357,
+          OFFSET=OFFSET_V, NOISE=0.0, SEED=1)
+
+
+def model(**changes):
+    return dict(TT, **changes)
+
+
+@pytest.mark.parametrize("offset", OFFSETS_V)
+def test_noiseless_counts_follow_the_offset(tmp_path, offset):
+    inputs = [offset + 0.1e-3, offset - 0.1e-3, -20e-3, 20e-3, offset]
+    counts = counts_for_inputs(model(OFFSET=offset), inputs, tmp_path)
     assert counts.tolist() == [[64], [0], [0], [64], [0]]
 
 
 def test_each_frame_belongs_to_its_own_input(tmp_path):
     inputs = [OFFSET_V + 1e-3, OFFSET_V - 1e-3, OFFSET_V + 1e-3]
-    counts = counts_for_inputs({"OFFSET": OFFSET_V}, inputs, tmp_path, frames=3)
+    counts = counts_for_inputs(model(), inputs, tmp_path, frames=3)
     assert counts.tolist() == [[64] * 3, [0] * 3, [64] * 3]
 
 
-def test_half_point_lands_on_the_offset(tmp_path):
-    # Over seeds 1 to 30 this sweep put the 50% point within 0.25 mV of OFFSET
-    # (0.11 mV rms), so 0.4 mV is about 3.5 sigma. A swapped sign or a factor
-    # of 2 on OFFSET misses by 2 mV or more.
-    inputs_mv = np.arange(-3, 7.001, 0.5)
-    counts = counts_for_inputs({"OFFSET": OFFSET_V, "NOISE": 1e-3, "SEED": 5},
-                               inputs_mv * 1e-3, tmp_path)
-    assert offset_from_counts(inputs_mv, counts[:, 0]) == pytest.approx(OFFSET_V * 1e3, abs=0.4)
+@pytest.mark.parametrize("offset", OFFSETS_V)
+def test_half_point_lands_on_the_offset(tmp_path, offset):
+    # A sweep of OFFSET +-5 mV in 0.5 mV steps with 1 mV of noise: over seeds
+    # 1 to 30 it put the 50% point within 0.25 mV of OFFSET (0.115 mV rms) at
+    # both offsets, so 0.4 mV is about 3.5 sigma. Twice the offset misses by
+    # 2.7 or 1.3 mV, a swapped sign by 5.4 or 2.6 mV (or leaves the sweep with
+    # no crossing, which raises).
+    inputs_mv = np.round(np.arange(-5, 5.001, 0.5) + offset * 1e3, 6)
+    counts = counts_for_inputs(model(OFFSET=offset, NOISE=1e-3, SEED=5), inputs_mv * 1e-3, tmp_path)
+    assert offset_from_counts(inputs_mv, counts[:, 0]) == pytest.approx(offset * 1e3, abs=0.4)
 
 
 def test_noise_sets_the_share_of_ones(tmp_path):
     # one sigma above OFFSET, 1024 decisions: 0.841 with 0.011 rms, where
     # half or twice the noise would give 0.69 or 0.98
-    counts = counts_for_inputs({"OFFSET": OFFSET_V, "NOISE": 1e-3, "SEED": 1},
-                               [OFFSET_V + 1e-3], tmp_path, frames=16)
+    counts = counts_for_inputs(model(NOISE=1e-3, SEED=1), [OFFSET_V + 1e-3], tmp_path, frames=16)
     assert counts.sum() / (64 * 16) == pytest.approx(0.841, abs=0.05)
 
 
 def test_unknown_parameter_fails(tmp_path):
     with pytest.raises(SimulationError):
-        counts_for_inputs({"OFSET": 1e-3}, [0.0], tmp_path)
+        counts_for_inputs(model(OFSET=1e-3), [0.0], tmp_path)
+
+
+def test_missing_parameter_stops_the_model(tmp_path):
+    values = model()
+    del values["NOISE"]
+    with pytest.raises(SimulationError, match="parameter NOISE is not set"):
+        counts_for_inputs(values, [0.0], tmp_path)
 
 
 @pytest.mark.parametrize("parameters, inputs, frames", [
-    ({}, [], 1),
-    ({}, [0.0, float("nan")], 1),
-    ({}, [0.0], 0),
-    ({"OFFSET": "1m"}, [0.0], 1),
-    ({"OFFSET": float("inf")}, [0.0], 1),
+    (TT, [], 1),
+    (TT, [0.0, float("nan")], 1),
+    (TT, [0.0], 0),
+    (dict(TT, OFFSET="1m"), [0.0], 1),
+    (dict(TT, OFFSET=float("inf")), [0.0], 1),
 ])
 def test_bad_request_fails(tmp_path, parameters, inputs, frames):
     with pytest.raises(ValueError):
@@ -95,7 +118,7 @@ def test_cut_record_without_a_whole_frame_or_with_a_stray_bit_fails(bits):
 @pytest.fixture(scope="module")
 def good_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sweep")
-    counts_for_inputs({"OFFSET": OFFSET_V}, [-10e-3, 10e-3, -10e-3], folder, frames=2)
+    counts_for_inputs(model(), [-10e-3, 10e-3, -10e-3], folder, frames=2)
     bits, indices = read_record(folder / "record.txt")
     return folder / "record.txt", bits, indices
 
