@@ -1,5 +1,6 @@
 """Net conductance of a core node, from a TAILG sweep on a fixture copy of the core."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +10,9 @@ import numpy as np
 from addquen import checks, spice, window
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC_CORE = ROOT / "spice" / "addquen_core.spice"
+SCHEMATICS = ROOT / "spice"
+SCHEMATIC_CORE = SCHEMATICS / "addquen_core.spice"
+FIXTURE_BLOCKS = ("addquen_bias", "addquen_preamp", "addquen_core")
 
 SWEEP_POINTS = 121
 SWEEP_MARGIN = 0.05
@@ -91,6 +94,36 @@ def netlist_text(path, depth=0):
     return "\n".join(lines)
 
 
+def subcircuits(path):
+    """Subcircuit names that a netlist and the files it includes define, in lower case."""
+    text = netlist_text(path)
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+
+
+def block_includes(blocks, schematic=(), path=None):
+    """Include lines for the blocks that $SIGNOFF_NETLIST lacks, each from spice/.
+
+    Only the blocks named in `schematic` may come from spice/, and only when the
+    netlist lacks them. Any other block missing from the netlist would hide an
+    extraction behind its schematic, so it is an error, and so is a block that
+    the netlist holds although the bench takes it from spice/.
+    """
+    present = subcircuits(Path(path) if path else spice.environment_path("SIGNOFF_NETLIST"))
+    if missing := [block for block in blocks if block not in present and block not in schematic]:
+        raise spice.SpiceError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}: list every block in the bench's cell")
+    if doubled := [block for block in blocks if block in present and block in schematic]:
+        raise spice.SpiceError(f"$SIGNOFF_NETLIST holds {', '.join(doubled)}, which this bench takes "
+                               "from spice/: leave it out of the bench's cell")
+    lines = []
+    for block in blocks:
+        if block in schematic:
+            source = SCHEMATICS / f"{block}.spice"
+            if not source.is_file():
+                raise spice.SpiceError(f"no schematic at {source}")
+            lines.append(f'.include "{source}"')
+    return lines
+
+
 def core_devices(text):
     """Instance names inside the addquen_core subcircuit, in lower case."""
     text = re.sub(r"\n[ \t]*\+", " ", text)
@@ -115,10 +148,15 @@ def core_netlist(path=None):
     return "schematic" if schematic <= core_devices(netlist_text(path)) else "extraction"
 
 
-def netlist_line(path=None):
-    kind = core_netlist(path)
+def netlist_line(path=None, schematic=()):
+    """Where the core of the bench's decks comes from, and what it is."""
+    if "addquen_core" in schematic:
+        block_includes(("addquen_core",), schematic, path)
+        source, kind = "spice/addquen_core.spice", core_netlist(SCHEMATIC_CORE)
+    else:
+        source, kind = "$SIGNOFF_NETLIST", core_netlist(path)
     article = "the" if kind == "schematic" else "an"
-    return f"addquen_core in $SIGNOFF_NETLIST is {article} {kind}"
+    return f"addquen_core in {source} is {article} {kind}"
 
 
 # sweep deck and its results
@@ -134,15 +172,15 @@ def sweep_levels(tailg, margin=SWEEP_MARGIN, points=SWEEP_POINTS):
     return np.linspace(low, high, points)
 
 
-def sweep_deck(name, levels):
+def sweep_deck(name, levels, includes=()):
     levels = checks.series("levels", levels, minimum=3)
     checks.increasing("levels", levels)
-    lines = [".control", "set appendwrite"]
+    lines = [*includes, FIXTURE, ".control", "set appendwrite"]
     for level in levels:
         lines += [f"alter vtailg dc={level:.6g}", "op", f"wrdata {name}_op.txt {SWEEP_VECTORS}",
                   f"ac lin 1 {TEST_FREQUENCY:g} {TEST_FREQUENCY:g}", f"wrdata {name}_ac.txt v(co,con)"]
     lines += [".endc", ".end"]
-    return FIXTURE + "\n".join(lines)
+    return "\n".join(lines)
 
 
 def pair_gate_source(co, con, source):
@@ -195,8 +233,9 @@ def read_sweep(folder, name, levels, g0):
                  conductance=differential_conductance(ac[:, 0], g0))
 
 
-def run_sweep(name, levels, g0):
-    deck = spice.write_deck(name, sweep_deck(name, levels),
+def run_sweep(name, levels, g0, schematic=()):
+    includes = block_includes(FIXTURE_BLOCKS, schematic)
+    deck = spice.write_deck(name, sweep_deck(name, levels, includes),
                             f"* addquen core conductance against TAILG ({name})")
 
     # wrdata appends here, so output left from an earlier run must go first
@@ -249,7 +288,25 @@ def ramp_timing(time, state, grid, conductance, g0, start, stop):
         time[near], conductance_in_time(state[near], grid, conductance), g0)
 
 
-def measure(name, time, tailg, co, con, source, edge, g0, span):
+def growth_time(time, state, grid, conductance, g0, start, stop):
+    """Integral of -G/g0 from start to stop (s), with G at each moment's state.
+
+    It is the time at G = -g0 in which the core would grow as much as it does
+    over the span.
+    """
+    time, state = checks.pair("time", time, "state", state, minimum=3)
+    checks.increasing("time", time)
+    if not (g0 > 0 and math.isfinite(g0)):
+        raise ValueError(f"g0 must be positive and finite, got {g0}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"span {start:.4g} to {stop:.4g} s is empty or outside the waveform")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate([[start], time[inside], [stop]])
+    values = conductance_in_time(np.interp(moments, time, state), grid, conductance)
+    return float(-np.trapezoid(values, moments) / g0)
+
+
+def measure(name, time, tailg, co, con, source, edge, g0, span, schematic=()):
     """Sweep the fixture over the edge's TAILG range and map G onto the edge.
 
     The sweep's G is mapped through the cross-coupled pair's gate-source voltage
@@ -264,7 +321,7 @@ def measure(name, time, tailg, co, con, source, edge, g0, span):
     if np.count_nonzero(near) < 3:
         raise ValueError("fewer than 3 samples after the clock edge")
     levels = sweep_levels(tailg[near])
-    sweep = run_sweep(name, levels, g0)
+    sweep = run_sweep(name, levels, g0, schematic)
 
     stop = balanced_until(time, co, con, edge, edge + span)
     t_f, zero = ramp_timing(time, pair_gate_source(co, con, source),

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -86,25 +85,23 @@ class Timing:
     gain: float
     tau0_growth: float
     g_growth_over_g0: float
+    growth_time: float
     common_at_strobe: float
     swing: float
 
 
-def includes():
-    """Include line for the kit's cells; every block must come from $SIGNOFF_NETLIST.
+def includes(schematic=()):
+    """Include lines for the kit's cells and for the blocks named in `schematic`.
 
-    A block taken from spice/ instead would hide an extracted netlist, so a
-    missing one is an error.
+    Every other block must come from $SIGNOFF_NETLIST, because a block taken
+    from spice/ instead would hide an extracted netlist.
     """
     try:
         cells = circuit.kit_cells()
     except RuntimeError as error:
         raise spice.SpiceError(str(error)) from error
-    netlist = conductance.netlist_text(spice.environment_path("SIGNOFF_NETLIST"))
-    present = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.I | re.M)}
-    if missing := [block for block in BLOCKS if block not in present]:
-        raise spice.SpiceError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}: list every block in the bench's cell")
-    return f'.include "{cells}"'
+    blocks = conductance.block_includes(BLOCKS, schematic)
+    return "\n".join([f'.include "{cells}"', *blocks])
 
 
 def crossing(time, signal, level, after=-math.inf, rising=True):
@@ -206,7 +203,7 @@ def growth_middle(time, response, start, low=GROWTH_LOW, high=GROWTH_HIGH):
     return float(time[later[0]])
 
 
-def timing_deck(name):
+def timing_deck(name, schematic=()):
     lines = [
         ".control",
         f"save {TIMING_VECTORS}",
@@ -218,13 +215,13 @@ def timing_deck(name):
         lines += [f"alterparam charge={charge:.4g}", "reset", f"tran 1p {STOP:.4g} 0 5p",
                   f"wrdata {name}_growth{index}.txt {GROWTH_VECTORS}"]
     lines += [".endc", ".end"]
-    return includes() + "\n" + CIRCUIT + "\n".join(lines)
+    return includes(schematic) + "\n" + CIRCUIT + "\n".join(lines)
 
 
-def measure(name="timing"):
+def measure(name="timing", schematic=()):
     """Simulate one clock edge at rest and with small test charges, return the core timing."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = spice.write_deck(name, timing_deck(name), f"* addquen core timing ({name})")
+    deck = spice.write_deck(name, timing_deck(name, schematic), f"* addquen core timing ({name})")
     spice.run(deck)
     folder = deck.parent
 
@@ -237,9 +234,17 @@ def measure(name="timing"):
     strobe_time = crossing(time, strobe, vdd / 2, edge)
     r_load = load_resistance(0.2, current[-1])
     ramp = conductance.measure(f"{name}_sweep", time, tailg, co, con, source,
-                               edge, 1.0 / r_load, RAMP_SPAN)
+                               edge, 1.0 / r_load, RAMP_SPAN, schematic)
     rest = float(np.interp(strobe_time, time, co - con))
     common = float(np.interp(strobe_time, time, 0.5 * (co + con)))
+
+    # growth from G's zero crossing to the strobe, while the core at rest stays balanced
+    after_crossing = (time >= ramp.crossing) & (time <= strobe_time)
+    if np.max(np.abs(co - con)[after_crossing], initial=0.0) > conductance.BALANCE_LIMIT:
+        raise ValueError("the core at rest parts before the strobe, so its static G does not hold there")
+    growth = conductance.growth_time(time, conductance.pair_gate_source(co, con, source),
+                                     ramp.sweep.gate_source, ramp.sweep.conductance,
+                                     1.0 / r_load, ramp.crossing, strobe_time)
 
     # the core's own swing in each charged run, from the sense stage's resolution on
     candidates, runs = [], []
@@ -270,5 +275,5 @@ def measure(name="timing"):
     tau0 = referred_tau0(tau0_growth, g_growth, 1.0 / r_load)
     return Timing(edge=edge, strobe=strobe_time, r_load=r_load, t_f=ramp.t_f,
                   crossing=ramp.crossing, tau0=tau0, gain=float(gain),
-                  tau0_growth=tau0_growth, g_growth_over_g0=g_growth * r_load,
+                  tau0_growth=tau0_growth, g_growth_over_g0=g_growth * r_load, growth_time=growth,
                   common_at_strobe=common, swing=max(peak for _, _, peak in candidates))

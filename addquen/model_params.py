@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from addquen import circuit, core_timing, fits, noise, spice
+from addquen import checks, circuit, core_timing, fits, noise, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SECOND_STROBE = 10e-9
@@ -87,8 +87,21 @@ class Parameters:
         k_s = math.exp((self.T_B - 0.75 * self.T_F) / self.TAU0)
         return self.A_PRE * self.GM_IN_OVER_G * k_r * k_s
 
+    def core_at_strobe(self, vin):
+        """A_s (vin - OFFSET) at the strobe, clipped at V_SWING, as the model holds it (V)."""
+        held = self.gain_at_strobe() * (vin - self.OFFSET)
+        return max(-self.V_SWING, min(self.V_SWING, held))
+
     def as_dict(self):
         return asdict(self)
+
+
+def differential_error_pct(model, transistor):
+    """Worst 100 |model - transistor| / |transistor| over paired core differentials."""
+    model, transistor = checks.pair("model", model, "transistor", transistor, minimum=1)
+    if np.any(transistor == 0):
+        raise ValueError("a transistor differential of 0 V leaves no error to refer to")
+    return float(np.max(100.0 * np.abs(model - transistor) / np.abs(transistor)))
 
 
 def write_parameters(path, parameters):
@@ -143,15 +156,37 @@ def deck_body(path, **parameters):
     return text
 
 
-def transistor_delay(vcm, name="delay"):
-    """The delay row's deck on this netlist: worst of rise and fall, at 5 and 2 mV (s)."""
+@dataclass
+class DelayDeck:
+    """The delay row's deck on one netlist: worst delays (s), and CO - CON at the 2 mV strobes (V)."""
+    delay: float
+    delay_2mv: float
+    strobe_2mv_rise: float
+    strobe_2mv_fall: float
+
+
+DELAY_FIGURES = {"delay_ns": 1e-9, "delay_2mv_ns": 1e-9,
+                 "strobe_2mv_rise_mv": 1e-3, "strobe_2mv_fall_mv": 1e-3}
+
+
+def read_delay_deck(output, name="delay"):
+    figures = spice.parse_figures(output, names=set(DELAY_FIGURES))
+    if missing := [key for key in DELAY_FIGURES if key not in figures]:
+        raise spice.SpiceError(f"{name}: no {', '.join(missing)} in the output")
+    return DelayDeck(*(figures[key] * scale for key, scale in DELAY_FIGURES.items()))
+
+
+def transistor_decisions(vcm, name="delay"):
+    """Run the delay row's deck on this netlist."""
     body = circuit.whole_circuit() + "\n" + deck_body("benches/delay.sp", vcm=vcm)
     output = spice.run(spice.write_deck(name, body, "* addquen decision delay"))
-    figures = spice.parse_figures(output, names={"delay_ns", "delay_2mv_ns"})
-    for key in ("delay_ns", "delay_2mv_ns"):
-        if key not in figures:
-            raise spice.SpiceError(f"{name}: no {key} in the output")
-    return figures["delay_ns"] * 1e-9, figures["delay_2mv_ns"] * 1e-9
+    return read_delay_deck(output, name)
+
+
+def transistor_delay(vcm, name="delay"):
+    """The delay row's deck on this netlist: worst of rise and fall, at 5 and 2 mV (s)."""
+    deck = transistor_decisions(vcm, name)
+    return deck.delay, deck.delay_2mv
 
 
 def transistor_offset(vcm, name="offset"):
@@ -238,15 +273,33 @@ def shared(name="model"):
     return Shared(timing=timing, latch=latch_fit, noise=noise_rms)
 
 
+def strobe_time_on_ramp(t_f, growth_time):
+    """t_b of the straight ramp on which the core grows as much from G's zero crossing to the strobe.
+
+    On a straight ramp from +g0 to -g0 that growth time is t_b - 3 t_f/4. The
+    core's G is no straight ramp: by the strobe it has reached only -0.93 g0 at
+    tt but -1.56 g0 at ss_cold (extracted core), so t_b read from the ramp's
+    start put K_s 13% high at tt and 27% low at ss_cold. The strobe keeps the
+    time that the block run gives it, so it is the ramp's start that moves.
+    """
+    if not (t_f > 0 and math.isfinite(t_f) and math.isfinite(growth_time)):
+        raise ValueError(f"t_f must be positive and finite, and the growth time finite: {t_f}, {growth_time}")
+    if growth_time <= 0:
+        raise ValueError(f"growth time {growth_time:.3g} s: the core does not regenerate before the strobe")
+    return 0.75 * t_f + growth_time
+
+
 def at_common_mode(base, vcm, seed, name="model", offset=None):
     """Every model parameter at one common mode; the offset is searched unless given."""
     timing = base.timing
-    start = timing.crossing - timing.t_f / 2
+    t_b = strobe_time_on_ramp(timing.t_f, timing.growth_time)
+    if timing.strobe - t_b <= timing.edge:
+        raise ValueError(f"t_b = {t_b:.3g} s puts the ramp's start before the clock edge")
     preamp_gain, core_gain = gains(vcm, f"{name}_gains")
     if offset is None:
         offset = transistor_offset(vcm, f"{name}_offset")
     return Parameters(
         A_PRE=preamp_gain, GM_IN_OVER_G=core_gain, T_F=timing.t_f, TAU0=timing.tau0,
-        T_START=start - timing.edge, T_B=timing.strobe - start,
+        T_START=timing.strobe - timing.edge - t_b, T_B=t_b,
         T_L=base.latch.t_sat, TAU_L=base.latch.tau_l, V_L=base.latch.v_knee,
         V_SWING=timing.swing, OFFSET=offset, NOISE=base.noise, SEED=int(seed))

@@ -26,7 +26,7 @@ VSN SN 0 PWL(0 {vcm-0.0025}
 + )
 
 .control
-save v(clk) v(out) v(vdd)
+save v(clk) v(out) v(vdd) v(xdut.co) v(xdut.con) v(xdut.strobe)
 tran 5p 160n 0 20p
 let half = v(vdd)[0] / 2
 meas tran clock2 when v(clk)=$&half rise=3
@@ -44,5 +44,13 @@ let fall2 = out7 - clock7
 let delay_ns = 1e9 * (rise5 + fall5 + abs(rise5 - fall5)) / 2
 let delay_2mv_ns = 1e9 * (rise2 + fall2 + abs(rise2 - fall2)) / 2
 print delay_ns delay_2mv_ns
+
+* CO - CON where STROBE rises on the 2 mV edges, +2 mV on edge 6 and -2 mV on 7
+let core = v(xdut.co) - v(xdut.con)
+meas tran core_strobe6 find core when v(xdut.strobe)=$&half rise=1 td=$&clock6
+meas tran core_strobe7 find core when v(xdut.strobe)=$&half rise=1 td=$&clock7
+let strobe_2mv_rise_mv = 1e3 * core_strobe6
+let strobe_2mv_fall_mv = 1e3 * core_strobe7
+print strobe_2mv_rise_mv strobe_2mv_fall_mv
 .endc
 .end

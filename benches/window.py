@@ -1,5 +1,6 @@
 """Sensitivity window of the core, driven by the preamplifier, against sqrt(t_f*tau0/2)."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,7 +14,7 @@ TARGET = 5e-3
 CENTRE_OFFSET = 3e-12
 
 
-def sweep_deck(positions, charge, check_position, stop):
+def sweep_deck(positions, charge, check_position, stop, schematic=()):
     """Run at rest, one run per test-charge position, and one at the gain check."""
     lines = [".control", "save v(co) v(con)",
              f"tran 1p {stop:.4g} 0 5p", "wrdata sweep_rest.txt v(co) v(con)",
@@ -23,7 +24,7 @@ def sweep_deck(positions, charge, check_position, stop):
         lines += [f"alterparam position={position:.5g}", "reset",
                   f"tran 1p {stop:.4g} 0 5p", f"wrdata sweep_{label}.txt v(co) v(con)"]
     lines += [".endc", ".end"]
-    return core_timing.includes() + "\n" + core_timing.CIRCUIT + "\n".join(lines)
+    return core_timing.includes(schematic) + "\n" + core_timing.CIRCUIT + "\n".join(lines)
 
 
 def differential_at(path, at):
@@ -36,8 +37,14 @@ def differential_at(path, at):
 
 
 def main():
-    print(conductance.netlist_line())
-    timing = core_timing.measure("window_timing")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic-core", action="store_true",
+                        help="take addquen_core from spice/, which the bench's cell must leave out")
+    arguments = parser.parse_args()
+    schematic = ("addquen_core",) if arguments.schematic_core else ()
+
+    print(conductance.netlist_line(schematic=schematic))
+    timing = core_timing.measure("window_timing", schematic)
 
     # charge for about 5 mV at the strobe, well inside the core's linear range
     if abs(timing.gain) * core_timing.GROWTH_CHARGES[0] < 1e-4:
@@ -56,7 +63,7 @@ def main():
     stop = max(timing.strobe, last) + 50e-12
     deck = spice.write_deck(
         "window_sweep",
-        sweep_deck(positions, charge, core_timing.GROWTH_POSITION, stop),
+        sweep_deck(positions, charge, core_timing.GROWTH_POSITION, stop, schematic),
         "* addquen sensitivity window sweep")
     spice.run(deck)
     folder = deck.parent

@@ -1,0 +1,4 @@
+* Stand-in for the kit's clock inverter: Y = VPWR - A, so the edges keep their shape
+.subckt sky130_fd_sc_hd__inv_4 A VGND VNB VPB VPWR Y
+BY Y VGND V = v(VPWR) - v(A)
+.ends sky130_fd_sc_hd__inv_4
