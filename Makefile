@@ -8,8 +8,15 @@ include mk/python.mk
 
 test: pytest layout signoff
 
-# Drawn preamplifier and core, into build/gds (never committed)
+# Drawn preamplifier and core, into build/gds (never committed). Every target
+# that simulates through $(CONFIG) needs them, because the configuration
+# simulates both blocks from their extraction.
+GDS := build/gds/addquen_preamp.gds build/gds/addquen_core.gds
+
 layout:
+	$(PYTHON_EXE) layout/frontend.py build/gds
+
+$(GDS) &: layout/frontend.py
 	$(PYTHON_EXE) layout/frontend.py build/gds
 
 # Every configuration but the locked limits, then the open items.
@@ -20,7 +27,7 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-sim:
+sim: $(GDS)
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) benches/plot_function.py $(SIM)/decisions.txt doc/plots/function_tt.png
 
@@ -29,24 +36,24 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # Datasheet plots of the sensitivity window (tt) and of the offset's worst place
-plots-sim:
+plots-sim: $(GDS)
 	signoff sim $(CONFIG) window --corner tt -j 3 --out build/plots/window
 	$(PYTHON) benches/plot_window.py build/plots/window/spec/window/tt doc/plots/window_fit.png
 	signoff sim $(CONFIG) offset --corner ss_hot --samples 40 --at vcm=0.1 -j 3 --out build/plots/offset
 	$(PYTHON) benches/plot_offset.py build/plots/offset/spec "ss_hot vcm=0.1" 40 doc/plots/offset_histogram.png
 
 # Delay against overdrive, model and transistors at tt and ss_cold, for the datasheet
-delay-curve:
+delay-curve: $(GDS)
 	signoff sim benches/overdrive.toml overdrive --corner tt,ss_cold -j 2 --out build/plots/overdrive
 	$(PYTHON) benches/plot_delay.py build/plots/overdrive/spec/overdrive doc/plots/delay_overdrive.png
 
 # Test-mode count against input for the first mismatch sample at tt
-plots-testmode:
+plots-testmode: $(GDS)
 	signoff sim $(CONFIG) testmode --corner tt --samples 2 -j 2 --out build/plots/testmode
 	$(PYTHON) benches/plot_testmode.py build/plots/testmode/spec/testmode/tt_sample_1 doc/plots/testmode_count.png
 
 # Test-mode logic bench and reset test, run once as sign-off runs them
-logic:
+logic: $(GDS)
 	signoff sim $(CONFIG) logic --corner tt -j 1 --out build/logic/sim
 
 # Block benches of the design review, no rows. Each keeps its runs under
@@ -58,7 +65,7 @@ ALL := tt,ss_cold,ss_hot,ff_cold
 FIGURES := nb_v|pb_v|pc_v|ncas_v|vrest_v|reference_ua|preamp_tail_ua|tail_margin_min_v|tail_error_max_pct|sink_ratio_vcm0p[05]|gain_vcm0p[15]|pole_ghz_vcm0p[15]|t_f_ns|t_b_ns|tb_over_tf|core_at_strobe_2mv_mv|both_low|out_changes|wrong_decisions|decision_ns_worst|zero_sense_ns_worst|latch_[a-z_]*|(high|low|mean)_ua_[a-z]*|total_u[aw]|[a-z0-9_]*_ff
 review: review-blocks review-offset review-dr4
 
-review-blocks:
+review-blocks: $(GDS)
 	signoff sim $(CONFIG) bias --corner $(ALL) --schematic --out $(REVIEW)/bias
 	signoff sim $(CONFIG) preamp_op --corner ss_cold,ff_cold --schematic --out $(REVIEW)/preamp_op
 	signoff sim $(CONFIG) preamp_op --corner ff_cold --at vdd=1.6 --at temp=125 --schematic --out $(REVIEW)/preamp_op_ff_hot
@@ -75,7 +82,7 @@ review-blocks:
 	done
 
 # One-edge offset search against a three-cycle search, three samples at ss_hot
-review-offset:
+review-offset: $(GDS)
 	signoff sim $(CONFIG) offset offset_cycles --corner ss_hot --samples 3 --at vcm=0.3 --out $(REVIEW)/offset
 	$(PYTHON) benches/compare_offsets.py $(REVIEW)/offset/spec
 
@@ -84,11 +91,12 @@ review-dr4:
 	rm -rf $(REVIEW)/dr4 && mkdir -p $(REVIEW)/dr4
 	tar --exclude=./build --exclude=./.git -cf - . | tar -C $(REVIEW)/dr4 -xf -
 	cd $(REVIEW)/dr4 && patch -p1 < benches/variants/preamp_tail_high.patch
+	cd $(REVIEW)/dr4 && $(PYTHON_EXE) layout/frontend.py build/gds
 	cd $(REVIEW)/dr4 && signoff sim $(CONFIG) function --corner tt,ss_cold,ss_hot,ff_cold
 
 # The offset search with 25 mV added at the input, beyond its range, must
 # print no offset_mv, so the run fails and both logs say why.
-review-offset-range:
+review-offset-range: $(GDS)
 	! signoff sim $(CONFIG) offset --corner tt --samples 2 --at vcm=0.3 --at vos=0.025 --out $(REVIEW)/offset_range
 	test $$(grep -l "beyond the +-20 mV search range" $(REVIEW)/offset_range/spec/offset/*/run.log | wc -l) -eq 2
 
@@ -96,7 +104,7 @@ review-offset-range:
 # the crossings of process, supply, temperature and passives. Kept out of CI.
 CROSSINGS := ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
 # Every bench runs even after one fails, and the target fails at the end.
-crossings:
+crossings: $(GDS)
 	@failed=""; \
 	for bench in bias preamp_op; do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --schematic --out build/crossings/$$bench || failed="$$failed $$bench"; \
