@@ -81,9 +81,12 @@ review-blocks: $(GDS)
 	  grep -E "^($(FIGURES)) *= " $$log | sed 's/^/    /'; \
 	done
 
-# One-edge offset search against a three-cycle search, three samples at ss_hot
+# One-edge offset search against a three-cycle search, three samples at ss_hot.
+# signoff also judges offset_sigma on these three samples, which says nothing
+# about a 40-sample sigma, so its exit status is ignored here. The comparison
+# fails on its own if a sample's figure is missing.
 review-offset: $(GDS)
-	signoff sim $(CONFIG) offset offset_cycles --corner ss_hot --samples 3 --at vcm=0.3 --out $(REVIEW)/offset
+	-signoff sim $(CONFIG) offset offset_cycles --corner ss_hot --samples 3 --at vcm=0.3 --out $(REVIEW)/offset
 	$(PYTHON) benches/compare_offsets.py $(REVIEW)/offset/spec
 
 # The function bench on a copy whose preamp tail mirror is 3% high

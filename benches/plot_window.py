@@ -1,5 +1,6 @@
 """Plot the sensitivity window of a window run against sqrt(t_f*tau0/2) (writes a small PNG)."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,16 @@ from addquen import core_timing, plots, spice, window  # noqa: E402
 import window as bench  # noqa: E402
 
 FIGURES = ("sigma_fit_ns", "sigma_theory_ns", "centre_after_crossing_ns", "peak_response_mv")
+TITLES = {"the schematic": "schematic core, extracted preamplifier",
+          "an extraction": "extracted preamplifier and core"}
+
+
+def netlist_title(log):
+    """Which core the run simulated, from the line the bench prints first."""
+    found = re.findall(r"^addquen_core in \S+ is (the schematic|an extraction)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError("the run does not say which core it simulated")
+    return TITLES[found[0]]
 
 
 def measured(folder):
@@ -37,7 +48,8 @@ def measured(folder):
 
 def main(folder, target):
     folder = Path(folder)
-    printed = plots.figures((folder / "command.log").read_text(), FIGURES)
+    log = (folder / "command.log").read_text()
+    printed = plots.figures(log, FIGURES)
     positions, response, strobe = measured(folder)
 
     # Refit the same points and hold the result to the printed figures, so the
@@ -62,7 +74,7 @@ def main(folder, target):
     axes.axvline((strobe - crossing) * 1e9, color="0.6", linewidth=0.8, linestyle=":", label="strobe")
     axes.set_xlabel("test charge position after the zero crossing of G (ns)")
     axes.set_ylabel("CO-CON at the strobe (mV)")
-    axes.set_title("Sensitivity window, tt, extracted preamplifier and core", fontsize=9)
+    axes.set_title(f"Sensitivity window, tt, {netlist_title(log)}", fontsize=9)
     axes.legend(fontsize=8, title="theory drawn at the fitted peak and centre", title_fontsize=7)
     figure.tight_layout()
     figure.savefig(target)

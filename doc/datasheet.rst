@@ -39,7 +39,8 @@ Pins
        edge to 1 ns after the next. Drives 20 fF and the test-mode logic
    * - TM
      - input
-     - Test mode, active high. Low clears the test-mode logic at once
+     - Test mode, active high. Low clears the test-mode logic at once. Hold
+       it low over a falling CLK edge before raising it (see Test mode)
    * - SDO
      - output
      - Serial count in test mode, low while TM is low. It changes on the
@@ -94,26 +95,48 @@ schematic" in its table, because the bias bank, ramp and latch are not drawn.
      - 239 uW
      - 300 uW
    * - Window sigma against sqrt(t_f tau0/2)
-     - tt, extracted
-     - 0.52 ns against 0.44 ns, 18%
+     - tt, schematic core
+     - 0.39 ns against 0.32 ns, 20%
      - 25%
+   * - Window sigma against sqrt(t_f tau0/2)
+     - tt, extracted core
+     - 0.52 ns against 0.44 ns, 18%
+     - 25% (own row)
    * - Model delay against the transistors
      - 5 mV, vcm 0.1 and 0.5 V, all corners, model and extracted
-     - 2.06% (ff_cold), 1.14% (tt)
+     - 1.93% (ff_cold), 0.99% (tt)
      - 15%
+   * - Model delay against the transistors
+     - 2 mV, vcm 0.1 and 0.5 V, all corners, model and extracted
+     - 1.74% (ss_cold), 0.68% (tt)
+     - 15% (own row)
+   * - Model core differential at STROBE against CO - CON
+     - 2 mV, both signs, vcm 0.1 and 0.5 V, all corners, model and extracted
+     - 13.3% (ss_hot), 9.5% (tt)
+     - 25% (own row)
    * - Test-mode offset against the transistor offset
      - 5 samples at every corner, model and logic with the sample's
        extracted offset
      - 0.14 mV (ss_hot), 0.09 mV (tt)
      - 1 mV
+   * - Test-mode offset on transistors against the offset search
+     - every corner with nominal devices, and 2 samples at ss_cold and
+       ss_hot, extracted with the logic
+     - 0.50 mV (sample 1 at ss_cold and ss_hot), under 0.001 mV with
+       nominal devices
+     - 1 mV (own row)
+   * - Test-mode frames on transistors
+     - the same runs
+     - 0 bad frames, 0 wrong decisions through the TM changes
+     - 0 (own row)
    * - Logic bench and reset test
      - Icarus, model and logic
-     - 0 failures in 14 frames, 0 unknown outputs
+     - 0 failures in 3790 frames, 0 unknown outputs, 0 unknown registers
      - 0
    * - Test-mode logic through the stock flow
      - sky130hd, slow and fast corners, 5% derate
-     - 0 route violations, setup slack 3.27 ns (slow), hold slack
-       0.121 ns (fast)
+     - 0 route violations, setup slack 4.67 ns (slow), hold slack
+       0.125 ns (fast)
      - 0, and no negative slack
    * - Preamplifier gain into the core
      - ``preamp_ac``, extracted
@@ -131,8 +154,8 @@ schematic" in its table, because the bias bank, ramp and latch are not drawn.
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench takes the input-referred density from ``.noise`` with the clock low
 and weights it by the Gaussian window. The window fit below is the ``window``
-bench at tt (``make plots-sim``), with the theory's Gaussian drawn at the
-fitted peak and centre.
+bench at tt on the schematic core (``make plots-sim``), with the theory's
+Gaussian drawn at the fitted peak and centre.
 
 .. image:: plots/window_fit.png
 
@@ -147,7 +170,7 @@ Delay against overdrive
 The strobe comes at a fixed point of the ramp, so the delay hardly depends on
 the overdrive. From 300 mV down to 0.5 mV it grows by 0.06 ns at tt and
 0.05 ns at ss_cold (``make delay-curve``, vcm 0.3 V, extracted). The model
-follows within 1.7% over the whole sweep. It is drawn without its noise,
+follows within 1.7% at tt and 2.0% at ss_cold over the whole sweep. It is drawn without its noise,
 because the transistors are silent in a transient.
 
 .. image:: plots/delay_overdrive.png
@@ -169,9 +192,19 @@ with the clock low and the cross-coupled pair held off, t_0, t_b, t_f, tau0
 and the swing from the core-timing run that the window bench uses, t_L,
 tau_L and V_L from a sweep of the latch alone on the core's loads, the offset
 from the offset row's search, and the noise from the noise row's estimate. It
-then compares the model's delay at 5 mV with the delay row's deck on the same
-netlist. These are the figures of ``signoff sim signoff/addquen.toml model``
-at vcm 0.1 V (extracted).
+then compares the model's delay at 5 and 2 mV, and its A_s v at 2 mV, with
+the delay row's deck on the same netlist, which also prints CO - CON where
+STROBE rises.
+
+The real G does not stop at -g0 when the ramp ends. By the strobe it reaches
+-0.93 g0 at tt and runs on to -1.56 g0 at ss_cold, so a t_b read off the
+strobe time would put K_s 13% high at tt and 27% low at ss_cold. We take t_b
+as the straight ramp's t_b that gives the same growth, 3 t_f/4 plus the
+integral of -G/g0 from the zero crossing of G to the strobe, and t_0 as the
+strobe time less t_b. The strobe time, and with it the delay, stays where the
+core-timing run puts it, and the model stops if t_b comes out below t_f.
+
+These are the figures of the ``model`` bench in CI at vcm 0.1 V (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -201,21 +234,21 @@ at vcm 0.1 V (extracted).
      - 0.485
      - 0.514
      - 0.357
-   * - t_0, edge to ramp start (ns)
-     - 0.495
-     - 0.530
-     - 0.560
-     - 0.447
-   * - t_b, ramp start to STROBE (ns)
-     - 1.099
-     - 1.215
-     - 1.423
-     - 0.927
+   * - t_0, edge to the straight ramp's start (ns)
+     - 0.545
+     - 0.377
+     - 0.629
+     - 0.492
+   * - t_b, straight ramp's start to STROBE (ns)
+     - 1.048
+     - 1.368
+     - 1.353
+     - 0.882
    * - A_s, gain to the strobe
-     - 24.7
-     - 50.8
-     - 25.4
-     - 26.7
+     - 22.0
+     - 69.6
+     - 22.2
+     - 23.5
    * - t_L (ns)
      - 0.362
      - 0.543
@@ -242,15 +275,35 @@ at vcm 0.1 V (extracted).
      - 0.56
      - 0.43
    * - Model delay at 5 mV (ns)
-     - 1.970
+     - 1.972
      - 2.288
-     - 2.552
-     - 1.644
+     - 2.557
+     - 1.647
    * - Transistor delay at 5 mV (ns)
      - 1.992
      - 2.319
      - 2.551
      - 1.679
+   * - Model delay at 2 mV (ns)
+     - 2.000
+     - 2.294
+     - 2.602
+     - 1.665
+   * - Transistor delay at 2 mV (ns)
+     - 2.014
+     - 2.335
+     - 2.589
+     - 1.693
+   * - Model A_s v at +2 mV (mV)
+     - 44.3
+     - 139.5
+     - 44.7
+     - 47.4
+   * - Transistor CO - CON at STROBE, +2 mV (mV)
+     - 40.4
+     - 133.1
+     - 39.6
+     - 44.7
 
 The sense stage's own regeneration is fast (tau_L under 0.04 ns), and at
 5 mV the core already hands it more than 100 mV at every corner, so most of
@@ -292,6 +345,21 @@ driving the logic in Icarus, with the offset that the transistor search finds
 on each mismatch sample and the corner's timing, gains and noise.
 
 .. image:: plots/testmode_count.png
+
+The ``testmode_transistors`` bench reads the offset the same way on the whole
+circuit, with the preamplifier and core extracted and the RTL running in
+Icarus under ngspice's d_cosim. It enters test mode by the sequence above,
+drops TM after seven counted decisions and raises it again, with the input
+at the offset +-5 mV on every cycle through both changes, and then reads four
+frames at -0.75, -0.25, +0.25 and +0.75 mV about the offset that the offset
+row's search finds on that sample. Devices are silent in a transient and no
+noise is added, so each frame reads 0 or 64. With nominal devices the count
+steps within 0.001 mV of the searched offset at every corner. On sample 1 at
+ss_cold and ss_hot it steps 0.5 mV below it, because the search starts each
+step from an operating point with CLK low, and in continuous clocking that
+sample trips about 0.4 mV lower (a three-cycle search on the same deck gives
+-4.26 mV at ss_hot against -3.83 mV). Every frame came at its clock and every
+clear decision was right.
 
 The hardened logic has 124 cells (24 flip-flops) and 31 tap cells, 1320 um2
 of cells with the taps, on a 57.6 by 57.6 um die (``signoff sim

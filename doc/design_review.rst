@@ -42,7 +42,8 @@ CI through ``signoff run signoff/addquen.toml``.
        +78% within 5 points.
      - Pole 0.37 GHz at tt and 0.30 GHz at ss_hot on the extraction (0.54
        and 0.46 GHz on the first schematic), short of 1.3 GHz. The window row
-       holds at 18%. See the attempts on the preamplifier pole.
+       holds at 20% on the schematic core and 18% on the extraction. See the
+       attempts on the preamplifier pole.
    * - DR-3
      - An NMOS SR latch on the core nodes cannot decode them and loses its
        hold when the core quenches.
@@ -91,9 +92,13 @@ CI through ``signoff run signoff/addquen.toml``.
        samples at ss_hot; the wall time of CI in the README. The testmode
        row runs the offset row's own one-edge search on each of its 20
        samples (CI).
-     - The two searches agree within 0.039 mV on all three samples (limit
-       0.05 mV). One search step takes about 0.3 s against 1.4 s. CI took
-       749 s on 8 cores with the model and testmode rows in it.
+     - Sample 2 agrees within 0.01 mV, but samples 1 and 3 differ by 0.43
+       and 0.37 mV against the 0.05 mV limit (an earlier design gave
+       0.039 mV). Open, in ``signoff/pending``. The first edge after the
+       operating point sees the bias lines at their DC point, and in clocked
+       operation PB and NCAS sit 7.6 and 8.7 mV away at tt, which is the
+       likely cause (not verified). One search step takes about 0.3 s
+       against 1.4 s. CI took 629 s on 8 cores.
 
 Power, strobe and drawn front end
 ---------------------------------
@@ -181,14 +186,15 @@ their schematic, unless the row says schematic.
      - Fold-node straps thinned, which took FN from 17.9 to 13.3 fF. The
        pole is set by the load resistors and the output node.
      - ``preamp_ac`` at four corners
-     - Open (DR-2), in ``signoff/pending``. The window row holds at 18%.
+     - Open (DR-2), in ``signoff/pending``. The window row holds at 20% on
+       the schematic core, and at 18% on the extraction.
    * - The window's theory sigma used t_f against 1/R but tau0 from growth
        at -1.2 to -1.3 times 1/R, so it read 10 to 15 points wide.
      - medium
      - tau0 is referred to 1/R through the conductance where the growth was
        fitted.
-     - ``window`` (CI); ``tests/test_core_timing.py``
-     - 18.3% at tt, limit 25%.
+     - ``window``, ``window_extracted`` (CI); ``tests/test_core_timing.py``
+     - 20.0% on the schematic core and 18.3% extracted, at tt, limit 25%.
    * - At 0.1 V common mode, hot with fast NMOS, the preamplifier's input
        pair leaves saturation as the fold nodes rise to 0.45 V.
      - medium
@@ -207,9 +213,121 @@ Test mode
 The review found two points of the test mode sound, and each now has a run.
 OUT is sampled on the falling edge. The stock flow times it with OUT arriving
 1 to 3 ns after the rising edge at the slow and fast corners with a 5% derate,
-and the worst setup slack is 3.27 ns (``flow``, CI). Counts of 0 and 64 fit the
+and the worst setup slack is 4.67 ns (``flow``, CI). Counts of 0 and 64 fit the
 7-bit frame. The logic bench reads 0, 1, 32, 63 and 64 back from SDO with no
 failure (``logic``, CI), and the planted count that wraps at 63 fails it.
+
+Model, logic and test mode on transistors
+-----------------------------------------
+
+A review of the model, the test-mode logic and their benches found that the
+test mode had been shown only on the model, and that several checks were
+weaker than they looked. The table keeps those findings and one more that
+showed up while the test mode was brought onto transistors. Figures are from
+the CI run named in the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 24 22 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - The testmode row runs the model into the logic, so it shows that the
+       logic counts and not that the circuit and the logic together read the
+       offset.
+     - high
+     - The whole circuit runs with the RTL in Icarus under ngspice's
+       d_cosim, and a DC staircase about each sample's searched offset is
+       read back from SDO.
+     - ``testmode_transistors`` at every corner, and on two mismatch samples
+       at ss_cold and ss_hot (CI)
+     - Under 0.001 mV with nominal devices at every corner, 0.50 mV on
+       sample 1 at ss_cold and ss_hot, 0 bad frames. About 2.4
+       core-minutes a run.
+   * - The one-edge offset search starts from an operating point with CLK
+       low. In continuous clocking the comparator can trip 0.43 mV away from
+       it, so frames at +-0.25 mV about the search's offset both read 64.
+     - medium
+     - Four frames at -0.75, -0.25, +0.25 and +0.75 mV about the offset, so
+       the step is bracketed and the row reads the difference.
+     - ``testmode_transistors`` (CI); a three-cycle search on the same deck
+       (scratch run)
+     - Sample 1 at ss_hot: -3.83 mV from the one-edge search, -4.26 mV from
+       the three-cycle search, -4.33 mV from the count.
+   * - Every model parameter had a default, so one left unset ran with a
+       made-up value.
+     - medium
+     - Each parameter defaults to a value that no setting takes, and the
+       model stops with ``$fatal`` at time 0 on one left unset or on
+       T_B < T_F.
+     - ``tests/test_model.py``, one case for each parameter and one for
+       T_B < T_F
+     - Each case stops with the model's message.
+   * - model_delay at 5 mV is strobe-bound, so it tests little of the
+       model's gain.
+     - medium
+     - Rows at 2 mV on the delay and on the core differential at STROBE. The
+       model's t_b is now the straight ramp's t_b that gives the growth the
+       core's own G(t) gives from its zero crossing to the strobe, because G
+       runs past -g0 by the strobe at ss_cold and short of it at tt.
+     - ``model_delay_2mv``, ``model_strobe_2mv`` (CI)
+     - Delay within 1.74% (ss_cold), A_s v within 13.3% (ss_hot). Before
+       the change to t_b the differential missed at ss_hot (29.7%).
+   * - The window row ran on the extracted core, where the specification
+       defines it on the schematic core.
+     - medium
+     - The window bench takes addquen_core from its schematic, and the
+       extracted figure is kept as an own row.
+     - ``window``, ``window_extracted`` (CI)
+     - 20.0% on the schematic core (tau0 0.24 ns, t_f 0.86 ns), 18.3% on
+       the extraction (tau0 0.43 ns, t_f 0.92 ns), at tt.
+   * - The logic bench did not check the frame latency, so the logic passed
+       with its release_sync clear removed.
+     - medium
+     - After every TM rise the first start bit must come exactly on the
+       66th falling edge, counted from the first one after the rise. The
+       clear's removal is a planted fault.
+     - ``logic`` (CI); fault ``logic_release_kept.patch``
+     - 0 failures. The fault gives 2, the second and third TM rises sending
+       two edges early.
+   * - The reset test looked only at SDO.
+     - low
+     - Every register is checked from the first falling clock edge with TM
+       low, as an own row.
+     - ``logic_reset_registers`` (CI)
+     - 0 unknown register samples.
+   * - With TM high before the first falling CLK edge the registers are
+       never cleared (unknown in simulation, random in silicon). A random
+       frame register then held SDO high over a whole counting window, and a
+       random count spoiled the frame after a random sending phase.
+     - medium
+     - SDO is gated by the sending state, and the count is cleared as a
+       frame's sending ends. The datasheet gives the entry sequence, and the
+       transistor run follows it.
+     - ``logic`` (CI): every start value of release_sync, sending and step,
+       twice, on random decisions
+     - 0 failures. The earlier RTL gave 489 on the same case.
+   * - The parsers of the logic and flow benches had no tests.
+     - low
+     - Moved into ``addquen/`` with cases for good, garbled and missing
+       records and reports.
+     - ``tests/test_logic_bench.py``, ``tests/test_flow_reports.py``
+     - Pass.
+   * - Two tests of the offset read-back used one positive offset.
+     - low
+     - Offsets of +2.7 and -1.3 mV, 0.4 mV apart from the answer at most.
+     - ``tests/test_testmode_sim.py``, ``tests/test_model.py``
+     - A factor of 2 or a swapped sign in a copy of the model fails every
+       case (scratch run).
+   * - ``make sim`` in a fresh clone failed for want of the drawn blocks.
+     - medium
+     - Every target that simulates through the configuration builds the
+       GDS files first.
+     - ``make sim`` in a fresh clone
+     - Draws the two blocks, then 0 wrong decisions at tt, in 50 s.
 
 Self-biased blocks and feedback
 -------------------------------

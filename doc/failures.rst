@@ -238,3 +238,28 @@ Preamplifier gain hot at 0.1 V common mode
   hot crossings. A bias change alone fixes ff but not fs, and the one design
   that meets both (22 kOhm loads, 3.05 at fs once drawn) takes the window row
   to 27.7% at tt extracted, over its 25%.
+
+Test-mode frames after a random start
+  With TM high before the first falling clock edge the logic's registers are
+  never cleared. SDO followed the frame register's MSB even while counting, so
+  a random frame held it high over a whole window, and the count was cleared
+  as a frame's sending began, so a random count spoiled the frame after a
+  random sending phase. The logic bench's random-start case gave 489 failures.
+  SDO is now gated by the sending state and the count is cleared as sending
+  ends, which leaves at most the first frame wrong (0 failures).
+
+Staircase that missed the step
+  The first transistor test-mode run read two frames at +-0.25 mV about the
+  one-edge search's offset. On sample 1 at ss_cold and ss_hot both read 64,
+  because the comparator in continuous clocking trips about 0.4 mV below the
+  offset found from an operating point with CLK low (-4.26 against -3.83 mV
+  at ss_hot, from a three-cycle search on the same deck). The staircase now
+  has four frames, from -0.75 to +0.75 mV, and the row reads 0.50 mV there.
+
+Model gain at the strobe
+  The first 2 mV comparison put the model's core differential at STROBE 29.7%
+  above the transistors' at ss_hot, against 25%. K_s assumed that G stops at
+  -g0 once the ramp ends, but by the strobe G reaches only -0.93 g0 at tt and
+  runs on to -1.56 g0 at ss_cold. The model's t_b is now the straight ramp's
+  t_b with the same growth from the zero crossing of G to the strobe, and the
+  strobe time itself is unchanged, so the delay is too.

@@ -42,25 +42,44 @@ the row names, with its place in parentheses.
 | delay, 5 mV overdrive | 3 ns | 2.55 ns (ss_hot), 1.99 ns (tt) | met, extracted |
 | offset_sigma, 40 samples | 6 mV | 4.47 mV (ss_hot, vcm 0.1) | met, extracted |
 | yield, 40 samples at +-25 mV | 0 wrong | 0 (ss_cold, ss_hot) | met, extracted |
-| window, sigma error | 25% | 18.3% (tt) | met, extracted |
+| window, sigma error | 25% | 20.0% (tt), tau0 0.24 ns | met, schematic core |
 | power | 300 uW | 239 uW (tt) | met, extracted |
-| model_delay, model against transistors at 5 mV | 15% | 2.06% (ff_cold), 1.14% (tt) | met, model and extracted |
+| model_delay, model against transistors at 5 mV | 15% | 1.93% (ff_cold), 0.99% (tt) | met, model and extracted |
 | testmode_offset, 5 samples per corner | 1 mV | 0.14 mV (ss_hot), 0.09 mV (tt) | met, model and logic |
-| logic_bench, failures | 0 | 0 (14 frames) | met, Icarus |
+| logic_bench, failures | 0 | 0 (3790 frames) | met, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | met, Icarus |
 | flow_violations | 0 | 0 | met, sky130hd |
-| flow_setup_slack, slow and fast, 5% derate | at least 0 | 3.27 ns (slow) | met, sky130hd |
-| flow_hold_slack, slow and fast, 5% derate | at least 0 | 0.121 ns (fast) | met, sky130hd |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 | 4.67 ns (slow) | met, sky130hd |
+| flow_hold_slack, slow and fast, 5% derate | at least 0 | 0.125 ns (fast) | met, sky130hd |
 | noise (stretch), estimate from .noise | 0.6 mV | 0.56 mV (ss_hot), 0.50 mV (tt) | met, extracted |
 | delay_2mv (stretch) | 1.5 ns | 2.59 ns (ss_hot), 2.01 ns (tt) | missed, extracted |
+| testmode_transistors (own row), nominal devices | 1 mV | under 0.001 mV (all four corners) | met, extracted with the logic |
+| testmode_transistors_samples (own row), 2 samples | 1 mV | 0.50 mV (ss_hot and ss_cold, sample 1) | met, extracted with the logic |
+| testmode_frames and testmode_frames_samples (own rows) | 0 | 0 (all corners, and both samples at ss_cold and ss_hot) | met, extracted with the logic |
+| logic_reset_registers (own row), unknown registers | 0 | 0 | met, Icarus |
+| window_extracted (own row) | 25% | 18.3% (tt), tau0 0.43 ns | met, extracted |
+| model_delay_2mv (own row) | 15% | 1.74% (ss_cold), 0.68% (tt) | met, model and extracted |
+| model_strobe_2mv (own row), A_s v against CO - CON at STROBE | 25% | 13.3% (ss_hot), 9.5% (tt) | met, model and extracted |
 | preamp_gain (own row, `signoff/frontend.toml`) | at least 3.0 | 3.44 (tt), 3.46 (ff_cold) | met, extracted |
 | drawn preamplifier and core | DRC and LVS clean | 0 errors in Magic and KLayout, LVS match | met |
 
-Four planted faults are caught: the ramp capacitor entered with a wrong digit
+Five planted faults are caught: the ramp capacitor entered with a wrong digit
 and the latch's output pull-up with a wrong decimal place (both fail the
-delay row), a drain strap
-left open in the layout (fails LVS), and a count of ones that wraps at 63 in
-the test-mode logic (fails the logic bench).
+delay row), a drain strap left open in the layout (fails LVS), and in the
+test-mode logic a count of ones that wraps at 63 and a release that TM low
+does not clear (both fail the logic bench).
+
+The test-mode rows on transistors run the analog top (preamplifier and core
+extracted) with `rtl/addquen_testmode.sv` in Icarus under ngspice's d_cosim
+(`testmode_transistors`). Each run first finds the sample's offset with the
+offset row's one-edge search, then enters test mode with TM low over a falling
+clock edge, drops TM after seven counted decisions and raises it again, and
+reads four frames at -0.75, -0.25, +0.25 and +0.75 mV about that offset from
+SDO. Transient devices are silent and no noise is added, so each frame reads 0
+or 64 and the 50% point falls midway between the last 0 and the first 64. On
+sample 1 at both slow corners the count steps between -0.75 and -0.25 mV, so
+the one-edge search sits about 0.4 mV above the offset in continuous clocking.
+Each run takes about 2.4 core-minutes, and the 8 runs about 19.
 
 The schematic alone gives 2.51 ns for the delay row and 2.53 ns at 2 mV
 (ss_hot), so drawing the two blocks costs about 0.04 ns. The drawn blocks
@@ -75,18 +94,24 @@ ramp and strobe 21.8, latch 5.3 (`power_blocks`). `doc/design_review.rst`
 lists each finding with its figure, `doc/crossings.rst` the corner crossings,
 and `signoff/pending` every open item.
 
-CI took 749 s on 8 cores (wall time printed by `.ci/run` on a clean clone), of which
-the rows of `signoff/addquen.toml` took 676 s and its planted faults 55 s. Both
+CI took 629 s on 8 cores (wall time printed by `.ci/run` on a clean clone) and
+72 core-minutes of user time, of which the rows of `signoff/addquen.toml` took
+576 s and its planted faults 38 s. Both
 configurations end with `SIGNOFF PASS`. What stays in `signoff/pending` is the
-stretch row delay_2mv, and three targets of the design review and the corner
+stretch row delay_2mv, three targets of the design review and the corner
 crossings that are not rows of the specification, each with at least three
-recorded attempts in `doc/attempts/`.
+recorded attempts in `doc/attempts/`, and the design review's bound on the
+offset search (DR-7), which the current design misses by 0.43 mV on one of
+three samples and has no attempt yet.
 
 ## Commands
 
 `make sim` runs the whole-circuit function bench at typical and writes
 `doc/plots/function_tt.png` (INP-INN, CLK and OUT over the first ten cycles).
-The committed plot was made that way, by `benches/plot_function.py`.
+The committed plot was made that way, by `benches/plot_function.py`. Like every
+target that simulates through `signoff/addquen.toml`, it first draws the
+preamplifier and core into `build/gds/`, because the configuration simulates
+them from their extraction.
 
 `make test` is what CI runs (`.ci/run`): the pytest cases of our measurements,
 then `make layout`, then `signoff run` on each configuration in `signoff/`, then
@@ -96,8 +121,7 @@ core into `build/gds/` with `layout/frontend.py`, and
 
 The model, logic and flow rows run in CI like every other row, and each part
 also has a target of its own. `make logic` runs the logic bench and the reset
-test once, and
-`make flow` takes `rtl/addquen_testmode.sv` through the stock OpenROAD flow on
+test once, and `make flow` takes `rtl/addquen_testmode.sv` through the stock OpenROAD flow on
 sky130hd (`flow/run.sh`, outputs in `build/flow`). `make delay-curve` sweeps
 the overdrive from 0.5 to 300 mV on the model and the transistors at tt and
 ss_cold and draws `doc/plots/delay_overdrive.png`. `make plots-sim` draws the
