@@ -94,9 +94,9 @@ ramp and strobe 21.8, latch 5.3 (`power_blocks`). `doc/design_review.rst`
 lists each finding with its figure, `doc/crossings.rst` the corner crossings,
 and `signoff/pending` every open item.
 
-CI took 629 s on 8 cores (wall time printed by `.ci/run` on a clean clone) and
-72 core-minutes of user time, of which the rows of `signoff/addquen.toml` took
-576 s and its planted faults 38 s. Both
+CI took 622 s on 8 cores (wall time printed by `.ci/run` on a clean clone) and
+73 core-minutes of user time, of which the rows of `signoff/addquen.toml` took
+579 s and its planted faults 29 s. Both
 configurations end with `SIGNOFF PASS`. What stays in `signoff/pending` is the
 stretch row delay_2mv, three targets of the design review and the corner
 crossings that are not rows of the specification, each with at least three
