@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from addquen import checks
-from addquen.count import COUNT_BITS, DECISIONS, offset_from_counts
+from addquen.count import COUNT_BITS, DECISIONS, offset_from_counts, parse_frames
 
 FRAME_BITS = COUNT_BITS + 1
 FRAME_CLOCKS = DECISIONS + FRAME_BITS
@@ -130,9 +130,10 @@ def read(time, clock, tm, out, sdo, inputs, vdd, offset):
             elif np.any(np.isnan(window)) or np.ptp(window) > SAME_INPUT:
                 reading.miss(f"the frame at {falling[start] * 1e9:.1f} ns counts decisions of several inputs")
             else:
-                count = int("".join(str(bit) for bit in frame_bits[1:]), 2)
-                if count > DECISIONS:
-                    reading.miss(f"the frame at {falling[start] * 1e9:.1f} ns reads {count}")
+                try:
+                    count = parse_frames(frame_bits.tolist())[0]
+                except ValueError as error:
+                    reading.miss(f"the frame at {falling[start] * 1e9:.1f} ns: {error}")
                 else:
                     reading.frames.append(Frame(start=float(falling[start]), count=count, input=float(window[0])))
             start += FRAME_CLOCKS

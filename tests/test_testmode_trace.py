@@ -220,3 +220,12 @@ def test_frames_that_never_cross_give_no_half_point():
     frames = [testmode_trace.Frame(start=0.0, count=64, input=level * 1e-3) for level in (-0.5, 0.0, 0.5)]
     with pytest.raises(ValueError):
         half_point(testmode_trace.Reading(frames=frames))
+
+
+def test_count_over_64_is_a_miss():
+    trace = Trace(staircase([-0.75, -0.25, 0.25, 0.75]), TM_UPS, TM_DOWNS)
+    trace.send(293, [1, 1, 1, 1, 1, 1, 1, 1])
+    reading = trace.read()
+    assert reading.bad_frames == 1
+    assert "more than 64" in reading.problems[0]
+    assert len(reading.frames) == 3
