@@ -1,14 +1,13 @@
-"""Core timing on one clock edge: load resistance, tail ramp t_f and tau0 at full tail."""
+"""Core timing on one clock edge: t_f from the tail ramp, tau0 from the growth at full tail."""
 
 import math
 import os
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from addquen import checks, circuit, conductance, spice, window
-
-BLOCKS = ("addquen_bias", "addquen_preamp", "addquen_core", "addquen_ramp", "addquen_latch")
+from addquen import checks, spice, window
 
 # The sense stage kicks the core by 10 to 20 mV while it resolves, so growth is
 # fitted on the core's own swing once dp and dn are apart, from 30 to 100 mV. Where
@@ -16,62 +15,17 @@ BLOCKS = ("addquen_bias", "addquen_preamp", "addquen_core", "addquen_ramp", "add
 # charge is used.
 GROWTH_LOW = 0.03
 GROWTH_HIGH = 0.1
-GROWTH_CHARGES = (1e-18, 1e-19, 1e-20)
-GROWTH_POSITION = 2.6e-9
+GROWTH_RUNS = 3
 LINEAR_LIMIT = 0.01
-STOP = 7e-9
 RAMP_SPAN = 3e-9
 FLAT_TAIL = 0.25
+LOAD_PROBE_VOLTS = 0.4
 
-BLOCK_CIRCUIT = """
-.param vcm=0.3 charge=0 position=100n
-
-* supplies
-VDD VDD 0 {vdd}
-VSS VSS 0 0
-
-* clock through a kit inverter, rising edge near 2 ns
-VCK CKS 0 PULSE({vdd} 0 2n 100p 100p 9.9n 20n)
-XCKD CKS VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_4
-IREF VDD IREF 10u
-
-* blocks as wired in the analog top
-XBIAS VDD VSS IREF NCAS PB PC VREST addquen_bias
-XPRE VDD VSS INP INN PO PON IREF NCAS PB addquen_preamp
-XCORE VDD VSS PO PON CO CON TAILG IREF addquen_core
-XRAMP VDD VSS CLK TAILG STROBE PB PC VREST IREF addquen_ramp
-XLATCH VDD VSS CO CON STROBE OUT addquen_latch
-COUT OUT VSS 20f
-
-* wires between blocks, as in the analog top
-CWPO PO VSS 2f
-CWPON PON VSS 2f
-CWCO CO VSS 2f
-CWCON CON VSS 2f
-CWTAILG TAILG VSS 2f
-
-* load resistor alone, for R on this netlist
-XRT VDD RT VSS sky130_fd_pr__res_high_po w=0.69 l=20
-VRT RT 0 {vdd-0.2}
-"""
-
-CIRCUIT = BLOCK_CIRCUIT + """
-* inputs at the common mode through the source resistance
-VSP SP 0 {vcm}
-VSN SN 0 {vcm}
-RP SP INP 1k
-RN SN INN 1k
-
-* test charge into PO and out of PON, 2 ps edges, 4 ps equivalent width
-IPO VSS PO PULSE(0 {charge/4p} {position} 2p 2p 2p 40n)
-IPON PON VSS PULSE(0 {charge/4p} {position} 2p 2p 2p 40n)
-
-* The SR latch starts in a known state, so the operating point is not metastable.
-.ic v(xlatch.q)=0 v(xlatch.qb)={vdd}
-"""
-
-TIMING_VECTORS = "v(clk) v(strobe) v(co) v(con) v(xlatch.dp) v(xlatch.dn) v(tailg) v(xcore.ct) i(vrt)"
-GROWTH_VECTORS = "v(co) v(con) v(xlatch.dp) v(xlatch.dn)"
+SWEEP_MARGIN = 0.05
+SWEEP_STEPS = 120
+TEST_FREQUENCY = 1e3
+BALANCE_LIMIT = 0.01
+IMAGINARY_LIMIT = 0.01
 
 
 @dataclass
@@ -90,19 +44,14 @@ class Timing:
     swing: float
 
 
-def includes(schematic=()):
-    """Include lines for the kit's cells and for the blocks named in `schematic`.
+@dataclass
+class Sweep:
+    tailg: np.ndarray
+    gate_source: np.ndarray
+    conductance: np.ndarray
 
-    Every other block must come from $SIGNOFF_NETLIST, because a block taken
-    from spice/ instead would hide an extracted netlist.
-    """
-    try:
-        cells = circuit.kit_cells()
-    except RuntimeError as error:
-        raise spice.SpiceError(str(error)) from error
-    blocks = conductance.block_includes(BLOCKS, schematic)
-    return "\n".join([f'.include "{cells}"', *blocks])
 
+# waveform reading
 
 def crossing(time, signal, level, after=-math.inf, rising=True):
     """First time after `after` that the signal passes the level, interpolated."""
@@ -127,14 +76,166 @@ def load_resistance(voltage, current):
 def resolved(time, first, second, level, after):
     """First time after `after` that |first - second| reaches the level."""
     time, first = checks.pair("time", time, "first", first)
-    second = checks.series("second", second, time.size)
-    if second.size != time.size:
-        raise ValueError("first and second differ in length")
+    _, second = checks.pair("time", time, "second", second)
     apart = np.nonzero((np.abs(first - second) >= level) & (time >= after))[0]
     if apart.size == 0:
         raise ValueError(f"the two nodes never part by {level:.3g} V after {after:.3g} s")
     return float(time[apart[0]])
 
+
+def balanced_until(time, first, second, start, stop, limit=BALANCE_LIMIT):
+    """Last sample from start to stop before the two nodes part by more than limit."""
+    time, first = checks.pair("time", time, "first", first)
+    _, second = checks.pair("time", time, "second", second)
+    checks.increasing("time", time)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no samples from {start:.3g} to {stop:.3g} s")
+    apart = np.nonzero(inside & (np.abs(first - second) > limit))[0]
+    if apart.size == 0:
+        return float(time[inside][-1])
+    if apart[0] == 0 or time[apart[0] - 1] < start:
+        raise ValueError(f"the core is off balance at {start:.3g} s")
+    return float(time[apart[0] - 1])
+
+
+# conductance against the tail gate
+
+def sweep_levels(tailg, margin=SWEEP_MARGIN, points=SWEEP_STEPS + 1):
+    """TAILG steps over the range a transient covers, with a margin either side."""
+    tailg = checks.series("tailg", tailg)
+    if not (margin >= 0 and points >= 3):
+        raise ValueError(f"bad sweep: margin {margin}, {points} points")
+    low, high = float(np.min(tailg)) - margin, float(np.max(tailg)) + margin
+    if high - low <= 0:
+        raise ValueError("TAILG does not move and the margin is zero")
+    return np.linspace(low, high, points)
+
+
+def pair_gate_source(co, con, source):
+    """Gate-source voltage of the cross-coupled pair at balance."""
+    co = checks.series("co", co)
+    _, con = checks.pair("co", co, "con", con)
+    _, source = checks.pair("co", co, "source", source)
+    return 0.5 * (co + con) - source
+
+
+def differential_conductance(voltage, g0, current=1.0):
+    """G = 2 i / v(co,con) for a current i into CO and out of CON, real part."""
+    voltage = np.asarray(voltage, dtype=complex)
+    if voltage.ndim != 1 or voltage.size == 0:
+        raise ValueError("v(co,con): expected a 1-D array")
+    if not np.all(np.isfinite(voltage)) or np.any(voltage == 0):
+        raise ValueError("v(co,con) is zero, nan or inf")
+    admittance = 2.0 * current / voltage
+    worst = float(np.max(np.abs(admittance.imag)))
+    if worst > IMAGINARY_LIMIT * g0:
+        raise ValueError(f"imaginary part {worst:.3g} S is over {IMAGINARY_LIMIT:.0%} of g0: "
+                         "the test frequency is too high")
+    return admittance.real
+
+
+def read_sweep(folder, name, levels, g0):
+    """The sweep deck's TAILG, pair gate-source voltage and G at each step."""
+    folder = Path(folder)
+    levels = checks.series("levels", levels, minimum=3)
+    _, op = spice.read_wrdata(folder / f"{name}_op.txt")
+    if op.shape != (levels.size, 4):
+        raise ValueError(f"{name}_op.txt: expected {levels.size} rows of 4 vectors, found {op.shape}")
+    frequency, ac = spice.read_wrdata(folder / f"{name}_ac.txt", complex_data=True)
+    if ac.shape != (levels.size, 1):
+        raise ValueError(f"{name}_ac.txt: expected {levels.size} rows of v(co,con), found {ac.shape}")
+    if not np.allclose(frequency, TEST_FREQUENCY):
+        raise ValueError(f"{name}_ac.txt: not at {TEST_FREQUENCY:g} Hz")
+    tailg, co, con, source = op.T
+    if not np.allclose(tailg, levels, atol=1e-6):
+        raise ValueError(f"{name}_op.txt: TAILG steps differ from the deck's")
+
+    # a latched core gives a G that no longer describes the balanced core
+    imbalance = np.abs(co - con)
+    worst = int(np.argmax(imbalance))
+    if imbalance[worst] > BALANCE_LIMIT:
+        raise ValueError(f"core off balance by {imbalance[worst] * 1e3:.3g} mV "
+                         f"at TAILG = {tailg[worst]:.4g} V")
+    return Sweep(tailg=tailg, gate_source=pair_gate_source(co, con, source),
+                 conductance=differential_conductance(ac[:, 0], g0))
+
+
+def run_sweep(levels, g0, schematic=()):
+    """benches/core_sweep.sp from the first to the last of the levels, equally spaced."""
+    levels = checks.series("levels", levels, minimum=3)
+    checks.increasing("levels", levels)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # wrdata appends here, so output left from an earlier run must go first
+    for suffix in ("op", "ac"):
+        (folder / f"core_sweep_{suffix}.txt").unlink(missing_ok=True)
+    spice.run_bench("benches/core_sweep.sp", "core_sweep", schematic, tailg_low=levels[0],
+                    tailg_high=levels[-1], steps=levels.size - 1)
+    return read_sweep(folder, "core_sweep", levels, g0)
+
+
+def conductance_in_time(state, grid, conductance):
+    """G along a waveform, from the sweep's G against the same state variable."""
+    grid, conductance = checks.pair("grid", grid, "conductance", conductance, minimum=3)
+    checks.increasing("grid", grid)
+    state = checks.series("state", state, minimum=1)
+    low, high = float(np.min(state)), float(np.max(state))
+    if low < grid[0] or high > grid[-1]:
+        raise ValueError(f"waveform spans {low:.4g} to {high:.4g} V, "
+                         f"outside the sweep's {grid[0]:.4g} to {grid[-1]:.4g} V")
+    return np.interp(state, grid, conductance)
+
+
+def ramp_timing(time, state, grid, conductance, g0, start, stop):
+    """t_f and the zero crossing of G between start and stop."""
+    time, state = checks.pair("time", time, "state", state, minimum=3)
+    checks.increasing("time", time)
+    near = (time >= start) & (time <= stop)
+    if np.count_nonzero(near) < 3:
+        raise ValueError(f"fewer than 3 samples from {start:.3g} to {stop:.3g} s")
+    return window.tf_from_conductance(
+        time[near], conductance_in_time(state[near], grid, conductance), g0)
+
+
+def growth_time(time, state, grid, conductance, g0, start, stop):
+    """Integral of -G/g0 from start to stop (s), with G at each moment's state.
+
+    It is the time at G = -g0 in which the core would grow as much as it does
+    over the span.
+    """
+    time, state = checks.pair("time", time, "state", state, minimum=3)
+    checks.increasing("time", time)
+    if not (g0 > 0 and math.isfinite(g0)):
+        raise ValueError(f"g0 must be positive and finite, got {g0}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"span {start:.4g} to {stop:.4g} s is empty or outside the waveform")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate([[start], time[inside], [stop]])
+    values = conductance_in_time(np.interp(moments, time, state), grid, conductance)
+    return float(-np.trapezoid(values, moments) / g0)
+
+
+def conductance_at(time, tailg, grid_tailg, grid_conductance, at, flat=FLAT_TAIL):
+    """G at time `at`, from the static sweep at the TAILG of that moment.
+
+    The static sweep holds only where TAILG has nearly stopped moving, because
+    the pair's source lags a fast ramp, so the local slope of TAILG must be
+    under `flat` times its largest slope.
+    """
+    time, tailg = checks.pair("time", time, "tailg", tailg, minimum=3)
+    checks.increasing("time", time)
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f"{at:.4g} s is outside the waveform")
+    slope = np.gradient(tailg, time)
+    local = float(np.interp(at, time, slope))
+    if abs(local) > flat * np.max(np.abs(slope)):
+        raise ValueError(f"TAILG still moves at {at:.4g} s ({local:.3g} V/s), "
+                         "so its static conductance does not hold there")
+    return float(conductance_in_time(np.interp([at], time, tailg), grid_tailg, grid_conductance)[0])
+
+
+# growth at full tail
 
 def growth_tau0(time, response, start, low=GROWTH_LOW, high=GROWTH_HIGH):
     """tau0 from the growth of the response between low and high, after start."""
@@ -157,26 +258,6 @@ def pick_growth(candidates, low=GROWTH_LOW, high=GROWTH_HIGH):
         raise ValueError(f"no growth run starts below {low * 1e3:.3g} mV "
                          f"and reaches {high * 1e3:.3g} mV")
     return max(usable)[1]
-
-
-def conductance_at(time, tailg, grid_tailg, grid_conductance, at, flat=FLAT_TAIL):
-    """G at time `at`, from the static sweep at the TAILG of that moment.
-
-    The static sweep holds only where TAILG has nearly stopped moving, because
-    the pair's source lags a fast ramp, so the local slope of TAILG must be
-    under `flat` times its largest slope.
-    """
-    time, tailg = checks.pair("time", time, "tailg", tailg, minimum=3)
-    checks.increasing("time", time)
-    if not time[0] <= at <= time[-1]:
-        raise ValueError(f"{at:.4g} s is outside the waveform")
-    slope = np.gradient(tailg, time)
-    local = float(np.interp(at, time, slope))
-    if abs(local) > flat * np.max(np.abs(slope)):
-        raise ValueError(f"TAILG still moves at {at:.4g} s ({local:.3g} V/s), "
-                         "so its static conductance does not hold there")
-    level = np.interp([at], time, tailg)
-    return float(conductance.conductance_in_time(level, grid_tailg, grid_conductance)[0])
 
 
 def referred_tau0(tau0_growth, g_growth, g0):
@@ -203,77 +284,83 @@ def growth_middle(time, response, start, low=GROWTH_LOW, high=GROWTH_HIGH):
     return float(time[later[0]])
 
 
-def timing_deck(name, schematic=()):
-    lines = [
-        ".control",
-        f"save {TIMING_VECTORS}",
-        f"tran 1p {STOP:.4g} 0 5p",
-        f"wrdata {name}_base.txt {TIMING_VECTORS}",
-        f"alterparam position={GROWTH_POSITION:.4g}",
-    ]
-    for index, charge in enumerate(GROWTH_CHARGES):
-        lines += [f"alterparam charge={charge:.4g}", "reset", f"tran 1p {STOP:.4g} 0 5p",
-                  f"wrdata {name}_growth{index}.txt {GROWTH_VECTORS}"]
-    lines += [".endc", ".end"]
-    return includes(schematic) + "\n" + CIRCUIT + "\n".join(lines)
+def ramp(time, tailg, co, con, source, edge, g0, span, schematic=()):
+    """t_f, the zero crossing of G and the sweep, from a TAILG sweep mapped onto the edge.
+
+    G(t) is mapped from the sweep through the cross-coupled pair's gate-source
+    voltage and not through TAILG, because the pair's source and the core's
+    common mode lag the ramp. Mapped through TAILG, the crossing came 0.11 ns
+    early and t_f 23% long at tt. The pair's source still sits 10 to 12 mV above
+    the static point of the same gate-source voltage, so the body effect leaves
+    t_f 1 to 5% short of the figure from the devices' own gm.
+    """
+    time, tailg = checks.pair("time", time, "tailg", tailg, minimum=3)
+    near = (time >= edge) & (time <= edge + span)
+    if np.count_nonzero(near) < 3:
+        raise ValueError("fewer than 3 samples after the clock edge")
+    sweep = run_sweep(sweep_levels(tailg[near]), g0, schematic)
+    stop = balanced_until(time, co, con, edge, edge + span)
+    t_f, zero = ramp_timing(time, pair_gate_source(co, con, source),
+                            sweep.gate_source, sweep.conductance, g0, edge, stop)
+    return t_f, zero, sweep
 
 
-def measure(name="timing", schematic=()):
-    """Simulate one clock edge at rest and with small test charges, return the core timing."""
+def measure(schematic=()):
+    """Run benches/core_timing.sp and the TAILG sweep, and return the core timing."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = spice.write_deck(name, timing_deck(name, schematic), f"* addquen core timing ({name})")
-    spice.run(deck)
-    folder = deck.parent
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    output = spice.run_bench("benches/core_timing.sp", "core_timing", schematic)
+    names = ["load_current"] + [f"growth_charge_{run}" for run in range(GROWTH_RUNS)]
+    figures = spice.parse_figures(output, names=set(names))
+    if missing := [name for name in names if name not in figures]:
+        raise spice.SpiceError(f"core_timing: no {', '.join(missing)} in the output")
+    r_load = load_resistance(LOAD_PROBE_VOLTS, figures["load_current"])
+    g0 = 1.0 / r_load
 
-    # edge, strobe, R and the ramp from the run at rest
-    time, values = spice.read_wrdata(folder / f"{name}_base.txt")
-    if values.shape[1] != 9:
-        raise ValueError(f"{name}_base.txt: expected 9 vectors, found {values.shape[1]}")
-    clock, strobe, co, con, _, _, tailg, source, current = values.T
+    # edge, strobe and the ramp from the run at rest
+    time, values = spice.read_wrdata(folder / "core_timing_rest.txt")
+    if values.shape[1] != 6:
+        raise ValueError(f"core_timing_rest.txt: expected 6 vectors, found {values.shape[1]}")
+    clock, strobe, co, con, tailg, source = values.T
     edge = crossing(time, clock, vdd / 2)
     strobe_time = crossing(time, strobe, vdd / 2, edge)
-    r_load = load_resistance(0.2, current[-1])
-    ramp = conductance.measure(f"{name}_sweep", time, tailg, co, con, source,
-                               edge, 1.0 / r_load, RAMP_SPAN, schematic)
-    rest = float(np.interp(strobe_time, time, co - con))
-    common = float(np.interp(strobe_time, time, 0.5 * (co + con)))
+    t_f, zero, sweep = ramp(time, tailg, co, con, source, edge, g0, RAMP_SPAN, schematic)
+    state = pair_gate_source(co, con, source)
 
     # growth from G's zero crossing to the strobe, while the core at rest stays balanced
-    after_crossing = (time >= ramp.crossing) & (time <= strobe_time)
-    if np.max(np.abs(co - con)[after_crossing], initial=0.0) > conductance.BALANCE_LIMIT:
+    after_crossing = (time >= zero) & (time <= strobe_time)
+    if np.max(np.abs(co - con)[after_crossing], initial=0.0) > BALANCE_LIMIT:
         raise ValueError("the core at rest parts before the strobe, so its static G does not hold there")
-    growth = conductance.growth_time(time, conductance.pair_gate_source(co, con, source),
-                                     ramp.sweep.gate_source, ramp.sweep.conductance,
-                                     1.0 / r_load, ramp.crossing, strobe_time)
+    growth = growth_time(time, state, sweep.gate_source, sweep.conductance, g0, zero, strobe_time)
+    rest = float(np.interp(strobe_time, time, co - con))
 
     # the core's own swing in each charged run, from the sense stage's resolution on
     candidates, runs = [], []
-    for index, charge in enumerate(GROWTH_CHARGES):
-        run_time, run = spice.read_wrdata(folder / f"{name}_growth{index}.txt")
-        if run.shape[1] != 4:
-            raise ValueError(f"{name}_growth{index}.txt: expected 4 vectors, found {run.shape[1]}")
-        differential = run[:, 0] - run[:, 1]
-        start = resolved(run_time, run[:, 2], run[:, 3], vdd / 2, strobe_time)
-        level = float(np.interp(start, run_time, differential))
+    for run in range(GROWTH_RUNS):
+        run_time, run_values = spice.read_wrdata(folder / f"core_timing_growth_{run}")
+        if run_values.shape[1] != 4:
+            raise ValueError(f"core_timing_growth_{run}: expected 4 vectors, found {run_values.shape[1]}")
+        differential = run_values[:, 0] - run_values[:, 1]
+        start = resolved(run_time, run_values[:, 2], run_values[:, 3], vdd / 2, strobe_time)
         peak = float(np.max(np.abs(differential[run_time >= start])))
-        candidates.append((charge, level, peak))
+        candidates.append((figures[f"growth_charge_{run}"], float(np.interp(start, run_time, differential)), peak))
         runs.append((run_time, differential, start))
 
     # gain to the strobe from the largest charge that stays linear there
     responses = [float(np.interp(strobe_time, run_time, differential)) - rest
                  for run_time, differential, _ in runs]
-    linear = [index for index, response in enumerate(responses) if abs(response) < LINEAR_LIMIT]
+    linear = [run for run, response in enumerate(responses) if abs(response) < LINEAR_LIMIT]
     if not linear:
         raise ValueError(f"every test charge gives over {LINEAR_LIMIT * 1e3:.3g} mV at the strobe")
-    gain = responses[linear[0]] / GROWTH_CHARGES[linear[0]]
+    gain = responses[linear[0]] / candidates[linear[0]][0]
 
     # growth time constant, referred to g0 through G where it was fitted
     run_time, differential, start = runs[pick_growth(candidates)]
     tau0_growth = growth_tau0(run_time, differential, start)
     middle = growth_middle(run_time, differential, start)
-    g_growth = conductance_at(time, tailg, ramp.sweep.tailg, ramp.sweep.conductance, middle)
-    tau0 = referred_tau0(tau0_growth, g_growth, 1.0 / r_load)
-    return Timing(edge=edge, strobe=strobe_time, r_load=r_load, t_f=ramp.t_f,
-                  crossing=ramp.crossing, tau0=tau0, gain=float(gain),
+    g_growth = conductance_at(time, tailg, sweep.tailg, sweep.conductance, middle)
+    return Timing(edge=edge, strobe=strobe_time, r_load=r_load, t_f=t_f, crossing=zero,
+                  tau0=referred_tau0(tau0_growth, g_growth, g0), gain=float(gain),
                   tau0_growth=tau0_growth, g_growth_over_g0=g_growth * r_load, growth_time=growth,
-                  common_at_strobe=common, swing=max(peak for _, _, peak in candidates))
+                  common_at_strobe=float(np.interp(strobe_time, time, 0.5 * (co + con))),
+                  swing=max(peak for _, _, peak in candidates))

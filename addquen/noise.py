@@ -2,10 +2,11 @@
 
 import math
 import os
+from pathlib import Path
 
 import numpy as np
 
-from addquen import checks, core_timing, spice, window
+from addquen import checks, spice, window
 
 BOLTZMANN = 1.380649e-23
 
@@ -80,72 +81,33 @@ def resistor_noise_ratio(frequency, density, resistance, temperature, below=1e5)
     return float(density[low].mean() / thermal)
 
 
-# .noise deck
 # ngspice has no periodic noise analysis and its devices are silent in transient, so
-# the figure is an estimate. We take .noise at the operating point with the clock low
-# and weight the input-referred density by the Gaussian window, whose sigma is
-# sqrt(t_f*tau0/2) with t_f and tau0 simulated on the same netlist. KLU must stay
-# off here because it breaks .noise.
-
-PROBE_CURRENT = 1e-6
-
-# The source resistors are made noiseless, so only the IP's own noise is counted.
-NOISE_CIRCUIT = """
-* differential input through the source resistance
-VCM CM 0 {vcm}
-VIN SP CM DC 0 AC 1
-RP SP INP 1k noisy=0
-RN CM INN 1k noisy=0
-
-* lone load resistor, fed a small current
-XRN RN 0 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-IRN 0 RN DC 1u AC 1
-"""
-
-CONTROL = """
-.control
-op
-let resistor_probe_volts = v(rn)
-print resistor_probe_volts
-noise v(co,con) vin dec 20 1k 100g
-setplot noise1
-wrdata {name}_core.txt inoise_spectrum
-noise v(po,pon) vin dec 20 1k 100g
-setplot noise3
-wrdata {name}_preamp.txt inoise_spectrum
-noise v(rn) irn dec 10 1k 1meg
-setplot noise5
-wrdata {name}_resistor.txt onoise_spectrum
-.endc
-.end
-"""
-
+# the figure is an estimate. benches/noise.sp takes .noise at the operating point with
+# the clock low, and we weight its input-referred density by the Gaussian window,
+# whose sigma is sqrt(t_f*tau0/2) with t_f and tau0 simulated on the same netlist.
 
 def simulate(timing, name="noise"):
     """Noise figures (mV, nV/rtHz, ns) through the window of the given core timing."""
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     sigma = window.sigma_theory(timing.t_f, timing.tau0)
-    control = CONTROL.format(name=name)
-    body = core_timing.includes() + "\n" + core_timing.BLOCK_CIRCUIT + NOISE_CIRCUIT + control
-    deck = spice.write_deck(name, body, "* addquen input-referred noise")
-    output = spice.run(deck)
-    folder = deck.parent
+    output = spice.run_bench("benches/noise.sp", name)
+    folder = Path(os.environ["SIGNOFF_DIR"])
 
     # poly resistors must make noise, else every figure below reads low
-    figures = spice.parse_figures(output)
-    if "resistor_probe_volts" not in figures:
-        raise ValueError("no operating point of the lone resistor in the output")
-    resistance = core_timing.load_resistance(figures["resistor_probe_volts"], PROBE_CURRENT)
-    frequency, values = spice.read_wrdata(folder / f"{name}_resistor.txt")
+    resistance = spice.parse_figures(output, names={"load_pair_ohm"}).get("load_pair_ohm")
+    if not (resistance and resistance > 0 and math.isfinite(resistance)):
+        raise ValueError(f"{name}: no positive load_pair_ohm in the output")
+    frequency, values = spice.read_wrdata(folder / "noise_load.txt")
     if values.shape[1] != 1:
-        raise ValueError(f"{name}_resistor.txt: expected one vector (onoise_spectrum)")
-    ratio = resistor_noise_ratio(frequency, values[:, 0], resistance, temperature)
+        raise ValueError("noise_load.txt: expected one vector (onoise_spectrum)")
+    # the probe reads current noise, and times R it is the voltage noise of R
+    ratio = resistor_noise_ratio(frequency, values[:, 0] * resistance, resistance, temperature)
     if ratio < 0.5:
         raise ValueError(f"res_high_po makes {ratio:.2f} of its thermal noise in .noise")
 
-    frequency, density = read_inoise(folder / f"{name}_core.txt")
+    frequency, density = read_inoise(folder / "noise_core.txt")
     total = window_noise_rms(frequency, density, sigma)
-    frequency, density = read_inoise(folder / f"{name}_preamp.txt")
+    frequency, density = read_inoise(folder / "noise_preamp.txt")
     preamp = window_noise_rms(frequency, density, sigma)
     white = float(density[(frequency >= 1e7) & (frequency <= 1e8)].mean())
     return {"noise_mv": total * 1e3, "preamp_noise_mv": preamp * 1e3,

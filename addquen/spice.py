@@ -1,4 +1,4 @@
-"""Deck writing, ngspice runs and output parsing for command benches."""
+"""Decks of benches/ on a bench's netlist: writing, ngspice runs and reading their output."""
 
 import contextlib
 import math
@@ -19,6 +19,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(
     rf"^\s*([^\s=]+)\s*=\s*({NUMBER})((?:\s+[A-Za-z]+\s*=\s*{NUMBER})*)\s*$")
 NAME = re.compile(r"^[A-Za-z_][\w.]*$")
+INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.I)
+ERRORS = re.compile(r"^(error|fatal)|timestep too small|simulation interrupted|no simulations run"
+                    r"|^\.?meas(ure)?\b.*\bfailed!?$|^[^\s=]+\s*=\s*failed\b")
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "addquen.spice"
+BLOCKS = ("addquen_bias", "addquen_preamp", "addquen_core", "addquen_ramp", "addquen_latch")
 MISMATCH = [True]
 
 
@@ -26,18 +32,14 @@ def environment_path(variable):
     value = os.environ.get(variable)
     if not value:
         raise SpiceError(f"{variable} is not set")
-    path = Path(value)
-    if not path.is_file():
+    if not Path(value).is_file():
         raise SpiceError(f"{variable} names {value}, which is not a file")
-    return path
+    return Path(value)
 
 
 @contextlib.contextmanager
 def nominal_devices():
-    """Decks written inside turn the kit's mismatch off after the header.
-
-    A run of one mismatch sample can so simulate its corner's nominal devices.
-    """
+    """Decks written inside turn the kit's mismatch off, so a sample's run can simulate its corner."""
     MISMATCH.append(False)
     try:
         yield
@@ -45,59 +47,134 @@ def nominal_devices():
         MISMATCH.pop()
 
 
-def write_deck(name, body, title, use_header=True):
-    """Write NAME.sp in $SIGNOFF_DIR and return its path.
+# netlists
 
-    The deck includes $SIGNOFF_HEADER (unless use_header is false) and
-    $SIGNOFF_NETLIST ahead of the body.
+def netlist_text(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files they name.
+
+    signoff can hand a bench a netlist that only includes the extracted cells, so
+    the cells must be looked for in the included files too.
     """
+    path = Path(path)
+    if depth > 8:
+        raise ValueError(f"{path}: includes nested deeper than 8")
+    if not path.is_file():
+        raise SpiceError(f"netlist {path} is missing")
+    return "\n".join(netlist_text(path.parent / match.group(1), depth + 1) if (match := INCLUDE.match(line))
+                     else line for line in path.read_text().splitlines())
+
+
+def block_includes(blocks, schematic=(), path=None):
+    """Include lines for the blocks named in `schematic`, each from spice/.
+
+    Any other block missing from $SIGNOFF_NETLIST would hide an extraction
+    behind its schematic, so it is an error, and so is a block that the netlist
+    holds although the bench takes it from spice/.
+    """
+    text = netlist_text(Path(path) if path else environment_path("SIGNOFF_NETLIST"))
+    present = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+    if missing := [block for block in blocks if block not in present and block not in schematic]:
+        raise SpiceError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}: list every block in the bench's cell")
+    if doubled := [block for block in blocks if block in present and block in schematic]:
+        raise SpiceError(f"$SIGNOFF_NETLIST holds {', '.join(doubled)}, which this bench takes "
+                         "from spice/: leave it out of the bench's cell")
+    sources = [ROOT / "spice" / f"{block}.spice" for block in blocks if block in schematic]
+    if absent := [str(source) for source in sources if not source.is_file()]:
+        raise SpiceError(f"no schematic at {', '.join(absent)}")
+    return [f'.include "{source}"' for source in sources]
+
+
+def core_devices(text):
+    """Instance names inside the addquen_core subcircuit, in lower case."""
+    text = re.sub(r"\n[ \t]*\+", " ", text)
+    match = re.search(r"^[ \t]*\.subckt[ \t]+addquen_core\b.*?$(.*?)^[ \t]*\.ends\b", text, re.I | re.M | re.S)
+    if not match:
+        raise ValueError("no addquen_core subcircuit in the netlist")
+    names = {line.split()[0].lower() for line in match.group(1).splitlines()
+             if line.strip() and not line.strip().startswith(("*", ".", "$", ";"))}
+    if not names:
+        raise ValueError("addquen_core holds no devices")
+    return names
+
+
+def core_netlist(path=None):
+    """'schematic' when the core has every device name of the schematic, else 'extraction'."""
+    path = Path(path) if path else environment_path("SIGNOFF_NETLIST")
+    schematic = core_devices((ROOT / "spice" / "addquen_core.spice").read_text())
+    return "schematic" if schematic <= core_devices(netlist_text(path)) else "extraction"
+
+
+def netlist_line(path=None, schematic=()):
+    """Where the core of the bench's decks comes from, and what it is."""
+    if "addquen_core" in schematic:
+        block_includes(("addquen_core",), schematic, path)
+        return "addquen_core in spice/addquen_core.spice is the schematic"
+    kind = core_netlist(path)
+    return f"addquen_core in $SIGNOFF_NETLIST is {'the' if kind == 'schematic' else 'an'} {kind}"
+
+
+# decks
+
+def include_path(text):
+    """An include path of a project deck, absolute: $PDK_ROOT from the environment, else from the root."""
+    if text.startswith("$PDK_ROOT/"):
+        if not os.environ.get("PDK_ROOT"):
+            raise SpiceError("PDK_ROOT is not set")
+        path = Path(os.environ["PDK_ROOT"]) / text[len("$PDK_ROOT/"):]
+    elif "$" in text:
+        raise SpiceError(f"include {text} names a variable other than $PDK_ROOT")
+    else:
+        path = ROOT / text
+    if not path.is_file():
+        raise SpiceError(f"no file at {path} for .include {text}")
+    return path
+
+
+def bench_deck(deck, name, schematic=(), **parameters):
+    """Write NAME.sp in $SIGNOFF_DIR: a deck of benches/ on this bench's netlist.
+
+    The deck keeps its title and body. Its .include lines follow $SIGNOFF_HEADER,
+    $SIGNOFF_NETLIST and the blocks named in `schematic` (from spice/), with
+    their paths made absolute. A deck of the analog top needs every other block
+    from the netlist. Each parameter is set by a .param line after the deck's
+    own, which ngspice takes over them.
+    """
+    source = ROOT / deck
+    if not source.is_file():
+        raise SpiceError(f"no deck at {source}")
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory or not Path(directory).is_dir():
         raise SpiceError(f"SIGNOFF_DIR is not a directory: {directory!r}")
-    if not title.strip() or "\n" in title:
-        raise SpiceError("the title must be one non-empty line")
-
-    includes = []
-    if use_header:
-        includes.append(environment_path("SIGNOFF_HEADER"))
-    includes.append(environment_path("SIGNOFF_NETLIST"))
-
-    # one thread, set first inside the deck's own control block
-    lines = body.strip("\n").splitlines()
-    control = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
-    if control:
-        lines.insert(control[0] + 1, "set num_threads=1")
-    else:
-        lines += [".control", "set num_threads=1", ".endc"]
-    if not any(line.strip().lower() == ".end" for line in lines):
-        lines.append(".end")
-
-    text = [title]
-    text += [f'.include "{path.resolve()}"' for path in includes]
+    title, *body = source.read_text().splitlines()
+    declared = {key.lower() for line in body if re.match(r"^\s*\.param\b", line, re.I)
+                for key in re.findall(r"(\w+)\s*=", line)}
+    if unknown := [key for key in parameters if key.lower() not in declared]:
+        raise SpiceError(f"{deck} sets no .param {', '.join(unknown)}")
     if not MISMATCH[-1]:
-        text.append(".param mc_mm_switch=0")
-    text += lines
+        parameters = dict(parameters, mc_mm_switch=0)
+
+    text = [title, f'.include "{environment_path("SIGNOFF_HEADER").resolve()}"',
+            f'.include "{environment_path("SIGNOFF_NETLIST").resolve()}"']
+    includes = {line: include_path(match.group(1)) for line in body if (match := INCLUDE.match(line))}
+    if TOP in includes.values() or schematic:
+        text += block_includes(BLOCKS, schematic)
+    text += [".control", "set num_threads=1", ".endc"]
+    text += [f'.include "{includes[line]}"' if line in includes else line
+             for line in body if line.strip().lower() != ".end"]
+    text += [f".param {key}={float(value):.9g}" for key, value in parameters.items()]
     path = Path(directory) / f"{name}.sp"
-    path.write_text("\n".join(text) + "\n")
+    path.write_text("\n".join(text + [".end"]) + "\n")
     return path
+
+
+def run_bench(deck, name, schematic=(), **parameters):
+    """Run a deck of benches/ on this bench's netlist and return its output."""
+    return run(bench_deck(deck, name, schematic, **parameters))
 
 
 def output_errors(text):
     """Lines of ngspice output that void a run."""
-    found = []
-    for line in text.splitlines():
-        lower = line.strip().lower()
-        if lower.startswith(("error", "fatal")):
-            found.append(line.strip())
-        elif "timestep too small" in lower:
-            found.append(line.strip())
-        elif "simulation interrupted" in lower or "no simulations run" in lower:
-            found.append(line.strip())
-        elif re.match(r"^\.?meas(ure)?\b.*\bfailed!?$", lower):
-            found.append(line.strip())
-        elif re.match(r"^[^\s=]+\s*=\s*failed\b", lower):
-            found.append(line.strip())
-    return found
+    return [line.strip() for line in text.splitlines() if ERRORS.search(line.strip().lower())]
 
 
 def run(deck):
@@ -106,21 +183,19 @@ def run(deck):
     if not deck.is_file():
         raise SpiceError(f"no deck at {deck}")
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=deck.parent,
-            capture_output=True, text=True, check=False)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                capture_output=True, text=True, check=False)
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not on PATH") from error
     output = result.stdout + result.stderr
     deck.with_suffix(".log").write_text(output)
-
-    errors = output_errors(output)
-    if result.returncode != 0:
-        errors.insert(0, f"ngspice exited with {result.returncode}")
+    errors = ([f"ngspice exited with {result.returncode}"] if result.returncode else []) + output_errors(output)
     if errors:
         raise SpiceError(f"{deck.name}: " + "; ".join(errors[:5]))
     return output
 
+
+# output
 
 def parse_figures(text, names=None):
     """Map each `name = value` line of ngspice output to a float.
@@ -132,14 +207,19 @@ def parse_figures(text, names=None):
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
-        if not match:
+        if not match or (names is not None and match.group(1) not in names):
             continue
-        name, value = match.group(1), float(match.group(2))
-        if names is not None and name not in names:
-            continue
-        if name in figures:
-            raise SpiceError(f"{name} printed twice")
-        figures[name] = value
+        if match.group(1) in figures:
+            raise SpiceError(f"{match.group(1)} printed twice")
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def required(text, names, source):
+    """The named figures of ngspice output, each printed exactly once."""
+    figures = parse_figures(text, names=set(names))
+    if missing := [name for name in names if name not in figures]:
+        raise SpiceError(f"{source}: no {', '.join(missing[:4])} in the output")
     return figures
 
 
@@ -170,12 +250,9 @@ def read_wrdata(path, complex_data=False):
     # default layout repeats the scale every group of columns
     group = 3 if complex_data else 2
     scale = table[:, 0]
-    repeated = table.shape[1] % group == 0 and all(
+    repeated = table.shape[1] > group and table.shape[1] % group == 0 and all(
         np.array_equal(table[:, column], scale) for column in range(group, table.shape[1], group))
-    if repeated and table.shape[1] > group:
-        values = np.delete(table, np.arange(0, table.shape[1], group), axis=1)
-    else:
-        values = table[:, 1:]
+    values = np.delete(table, np.arange(0, table.shape[1], group), axis=1) if repeated else table[:, 1:]
     if complex_data:
         if values.shape[1] % 2:
             raise SpiceError(f"{path}: odd number of columns for complex data")

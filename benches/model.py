@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import conductance, fits, model_params, model_sim, spice  # noqa: E402
+from addquen import fits, model_params, model_sim, spice  # noqa: E402
 
 OVERDRIVE = 5e-3
 OVERDRIVE_2MV = 2e-3
@@ -13,7 +13,7 @@ COMMON_MODES = (0.1, 0.5)
 
 
 def main():
-    print(conductance.netlist_line())
+    print(spice.netlist_line())
     folder = Path(os.environ["SIGNOFF_DIR"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     base = model_params.shared("model")

@@ -4,12 +4,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import conductance, core_timing, noise, spice  # noqa: E402
+from addquen import core_timing, noise, spice  # noqa: E402
 
 
 def main():
-    print(conductance.netlist_line())
-    timing = core_timing.measure("noise_timing")
+    print(spice.netlist_line())
+    timing = core_timing.measure()
     figures = noise.simulate(timing)
 
     spice.figure("resistor_noise_ratio", figures["resistor_noise_ratio"])

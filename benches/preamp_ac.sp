@@ -1,43 +1,18 @@
 Addquen preamplifier gain and bandwidth into the core
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/addquen.spice
+.include benches/drive.inc
 
 .param vcm=0.3
 
-* supplies
-VDD VDD 0 {vdd}
-VSS VSS 0 0
-
-* reference current into the bias bank
-IREF VDD IREF 10u
-
-* clock held low through a kit inverter, so TAILG rests at VREST
-XCKD VDD VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_4
-
-* differential input through the source impedance
+* differential input at the common mode, clock low at the operating point
 VCM CM 0 {vcm}
 VSP SP CM DC 0 AC 0.5
 VSN SN CM DC 0 AC 0.5 180
-RP SP INP 1k
-RN SN INN 1k
-
-* bias, preamp, and the core with its ramp and latch as the load
-XBIAS VDD VSS IREF NCAS PB PC VREST addquen_bias
-XPRE VDD VSS INP INN PO PON IREF NCAS PB addquen_preamp
-XCORE VDD VSS PO PON CO CON TAILG IREF addquen_core
-XRAMP VDD VSS CLK TAILG STROBE PB PC VREST IREF addquen_ramp
-XLATCH VDD VSS CO CON STROBE OUT addquen_latch
-COUT OUT VSS 20f
-
-* wires between blocks, as in the analog top
-CWPO PO VSS 2f
-CWPON PON VSS 2f
-CWCO CO VSS 2f
-CWCON CON VSS 2f
-CWTAILG TAILG VSS 2f
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(po) v(pon) v(sp) v(sn)
+save v(inp) v(inn) v(xdut.po) v(xdut.pon) v(sp) v(sn)
 
 * The response is taken from the pair's gates. The 1 kOhm source and the pair's
 * gate capacitance make a separate input pole, which is printed on its own.
@@ -45,7 +20,7 @@ foreach tenths 1 5
   alterparam vcm = 0.$tenths
   reset
   ac dec 50 1e3 100e9
-  let response = (v(po) - v(pon))/(v(inp) - v(inn))
+  let response = (v(xdut.po) - v(xdut.pon))/(v(inp) - v(inn))
   let response_db = db(response)
   let gain_vcm0p$tenths = mag(response[0])
   let gain_db_vcm0p$tenths = response_db[0]

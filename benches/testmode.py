@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import conductance, count, model_params, spice, testmode_sim  # noqa: E402
+from addquen import count, model_params, spice, testmode_sim  # noqa: E402
 
 VCM = 0.3
 SWEEP_MV = 20.0
@@ -15,7 +15,7 @@ STEP_MV = 0.25
 
 
 def main():
-    print(conductance.netlist_line())
+    print(spice.netlist_line())
     folder = Path(os.environ["SIGNOFF_DIR"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 

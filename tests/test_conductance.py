@@ -3,15 +3,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from addquen import conductance, spice
-from addquen.conductance import (
-    balanced_until, conductance_in_time, core_netlist, differential_conductance,
-    netlist_line, pair_gate_source, ramp_timing, read_sweep, sweep_deck, sweep_levels)
+from addquen import core_timing, spice
+from addquen.core_timing import (
+    balanced_until, conductance_in_time, differential_conductance, pair_gate_source, ramp_timing,
+    read_sweep, sweep_levels)
+from addquen.spice import core_netlist, netlist_line
 
 NS = 1e-9
 PS = 1e-12
 G0 = 1e-4
 ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # the stand-in core's G against TAILG, and the steps of the sweep cases
 STANDIN_SLOPE = 2e-4
@@ -145,20 +147,20 @@ def test_levels_garbled():
         sweep_levels([0.6, 0.7], points=2)
 
 
-def test_sweep_deck():
-    deck = sweep_deck("core", [0.5, 0.6, 0.7])
-    assert deck.count("alter vtailg dc=") == 3
-    assert deck.count("wrdata core_op.txt") == 3 and deck.count("wrdata core_ac.txt") == 3
-    assert "set appendwrite" in deck
+def test_sweep_deck(monkeypatch, tmp_path, cases):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "core_standin.spice"))
+    deck = spice.bench_deck("benches/core_sweep.sp", "core", tailg_low=0.5, tailg_high=0.7, steps=2).read_text()
+    assert deck.index(".param tailg_low=0.5") > deck.index(".csparam tailg_low={tailg_low}")
+    assert "set appendwrite" in deck and "alter vtailg dc = $&level" in deck
     assert "fixture, not part of the IP" in deck
     assert "@m" not in deck
-    with pytest.raises(ValueError):
-        sweep_deck("core", [0.5, 0.7, 0.6])
 
 
 def test_no_device_probes():
-    files = ["addquen/core_timing.py", "addquen/conductance.py",
-             "benches/ramp.py", "benches/window.py", "benches/noise.py"]
+    files = ["addquen/core_timing.py", "benches/ramp.py", "benches/window.py", "benches/noise.py",
+             "benches/core_timing.sp", "benches/core_sweep.sp", "benches/window_sweep.sp"]
     for name in files:
         assert "@m" not in (ROOT / name).read_text(), name
 
@@ -262,6 +264,10 @@ def test_core_netlist_garbled(cases, monkeypatch, tmp_path):
 def standin(tmp_path, monkeypatch, cases):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
+    kit = tmp_path / "kit" / KIT_CELLS
+    kit.parent.mkdir(parents=True)
+    kit.write_text((cases / "kit_standin.spice").read_text())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "core_standin.spice"))
@@ -270,12 +276,12 @@ def standin(tmp_path, monkeypatch, cases):
 
 def test_sweep_on_standin(standin):
     levels = np.linspace(0.2, 0.8, 13)
-    sweep = conductance.run_sweep("standin", levels, G0)
+    sweep = core_timing.run_sweep(levels, G0)
     assert sweep.conductance == pytest.approx(G0 - STANDIN_SLOPE * levels, rel=1e-4, abs=1e-9)
     assert sweep.gate_source == pytest.approx(0.8 + levels, abs=1e-6)
 
     # a second run in the same folder must not append to the first
-    again = conductance.run_sweep("standin", levels, G0)
+    again = core_timing.run_sweep(levels, G0)
     assert again.conductance == pytest.approx(sweep.conductance)
 
 
@@ -285,11 +291,12 @@ def test_measure_on_standin(standin):
     edge = 1 * NS
     tailg = 0.2 + 0.4 * np.clip(time - edge, 0.0, 1.5 * NS) / NS
     co = np.full_like(time, 1.8)
-    ramp = conductance.measure("standin", time, tailg, co, co, 1.0 - tailg, edge, G0, 1.5 * NS)
-    assert ramp.t_f == pytest.approx(2.5 * NS, rel=0.005)
-    assert ramp.crossing == pytest.approx(edge + 0.75 * NS, abs=2 * PS)
-    assert ramp.rest == pytest.approx(G0 - STANDIN_SLOPE * 0.2, rel=1e-3)
-    assert ramp.full == pytest.approx(G0 - STANDIN_SLOPE * 0.8, rel=1e-3)
+    t_f, zero, sweep = core_timing.ramp(time, tailg, co, co, 1.0 - tailg, edge, G0, 1.5 * NS)
+    assert t_f == pytest.approx(2.5 * NS, rel=0.005)
+    assert zero == pytest.approx(edge + 0.75 * NS, abs=2 * PS)
+    rest, full = np.interp([0.2, 0.8], sweep.tailg, sweep.conductance)
+    assert rest == pytest.approx(G0 - STANDIN_SLOPE * 0.2, rel=1e-3)
+    assert full == pytest.approx(G0 - STANDIN_SLOPE * 0.8, rel=1e-3)
 
 
 def test_sweep_needs_the_pair_source(standin, cases, monkeypatch):
@@ -298,4 +305,4 @@ def test_sweep_needs_the_pair_source(standin, cases, monkeypatch):
     netlist.write_text((cases / "core_standin.spice").read_text().replace(" CT ", " CQ "))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(spice.SpiceError):
-        conductance.run_sweep("nosource", np.linspace(0.2, 0.8, 5), G0)
+        core_timing.run_sweep(np.linspace(0.2, 0.8, 5), G0)

@@ -1,12 +1,15 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from addquen import circuit, core_timing, spice
+from addquen import core_timing, spice
 from addquen.core_timing import crossing, growth_tau0, load_resistance, pick_growth, resolved
 
 NS = 1e-9
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PS = 1e-12
 R_LOAD = 10e3
 
@@ -53,10 +56,13 @@ def test_load_resistance():
 
 # transient vectors
 
-def test_timing_vectors_hold_the_ramp_state():
-    names = core_timing.TIMING_VECTORS.split()
-    assert "v(tailg)" in names and "v(xcore.ct)" in names
-    assert len(names) == 9 and not any(name.startswith("@") for name in names)
+def test_timing_deck_holds_the_ramp_state():
+    deck = (ROOT / "benches" / "core_timing.sp").read_text()
+    rest = [line for line in deck.splitlines() if line.startswith("wrdata core_timing_rest.txt")]
+    assert len(rest) == 1
+    names = rest[0].split()[2:]
+    assert "v(xdut.tailg)" in names and "v(xdut.xcore.ct)" in names
+    assert len(names) == 6 and "@" not in deck
 
 
 # growth at full tail
@@ -131,48 +137,67 @@ def test_resolved():
 
 # deck includes
 
-def test_includes_needs_every_block(tmp_path, monkeypatch):
+@pytest.fixture
+def bench(tmp_path, monkeypatch, cases):
     kit = tmp_path / "kit"
-    cells = kit / circuit.KIT_CELLS
-    cells.parent.mkdir(parents=True)
-    cells.write_text("* cells\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt addquen_core VDD VSS PO PON CO CON TAILG NB\n.ends\n")
+    (kit / KIT_CELLS).parent.mkdir(parents=True)
+    (kit / KIT_CELLS).write_text("* cells\n")
     monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
+    return tmp_path
+
+
+def includes(deck="benches/core_timing.sp"):
+    text = spice.bench_deck(deck, "timing").read_text()
+    return [line for line in text.splitlines() if line.startswith(".include")]
+
+
+def test_includes_needs_every_block(bench, monkeypatch):
+    netlist = bench / "cells.spice"
+    netlist.write_text(".subckt addquen_core VDD VSS PO PON CO CON TAILG NB\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(spice.SpiceError, match="addquen_bias"):
-        core_timing.includes()
+        includes()
 
-    netlist.write_text("".join(f".SUBCKT {block} A B\n.ends\n" for block in core_timing.BLOCKS))
-    lines = core_timing.includes().splitlines()
-    assert len(lines) == 1 and str(cells) in lines[0]
+    netlist.write_text("".join(f".SUBCKT {block} A B\n.ends\n" for block in spice.BLOCKS))
+    lines = includes()
+    assert lines[1] == f'.include "{netlist}"'
+    assert lines[2] == f'.include "{bench / "kit" / KIT_CELLS}"'
+    assert lines[3:] == [f'.include "{ROOT / name}"' for name in
+                         ("spice/addquen.spice", "benches/drive.inc", "benches/core_load.inc",
+                          "benches/core_charge.inc")]
 
 
-def test_includes_follows_included_cells(tmp_path, monkeypatch):
-    kit = tmp_path / "kit"
-    (kit / circuit.KIT_CELLS).parent.mkdir(parents=True)
-    (kit / circuit.KIT_CELLS).write_text("* cells\n")
-    extracted = tmp_path / "extracted.spice"
+def test_includes_follows_included_cells(bench, monkeypatch):
+    extracted = bench / "extracted.spice"
     extracted.write_text(".subckt addquen_core VDD VSS PO PON CO CON TAILG NB\n.ends\n")
-    netlist = tmp_path / "cells.spice"
+    netlist = bench / "cells.spice"
     netlist.write_text(f'.include "{extracted}"\n' + "".join(
-        f".subckt {block} A B\n.ends\n" for block in core_timing.BLOCKS if block != "addquen_core"))
-    monkeypatch.setenv("PDK_ROOT", str(kit))
+        f".subckt {block} A B\n.ends\n" for block in spice.BLOCKS if block != "addquen_core"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    assert core_timing.includes().startswith(".include")
+    assert len(includes()) == 7
     extracted.unlink()
     with pytest.raises(spice.SpiceError):
-        core_timing.includes()
+        includes()
 
 
-def test_includes_missing_inputs(tmp_path, monkeypatch):
+def test_includes_missing_inputs(bench, monkeypatch, tmp_path):
+    netlist = bench / "cells.spice"
+    netlist.write_text("".join(f".subckt {block} A B\n.ends\n" for block in spice.BLOCKS))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(spice.SpiceError):
-        core_timing.includes()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        includes()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
+    with pytest.raises(spice.SpiceError, match="no file"):
+        includes()
+    monkeypatch.setenv("PDK_ROOT", str(bench / "kit"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     with pytest.raises(spice.SpiceError):
-        core_timing.includes()
+        includes()
+    with pytest.raises(spice.SpiceError, match="no deck"):
+        includes("benches/none.sp")
 
 
 # tau0 referred to g0

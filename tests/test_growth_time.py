@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from addquen import conductance, model_params
+from addquen import core_timing, model_params
 
 NS = 1e-9
 G0 = 1e-4
@@ -24,15 +24,15 @@ def straight_ramp():
 def test_growth_time_of_a_straight_ramp():
     # a triangle of 0.25 ns to the ramp's end, then 0.3 ns at -g0: t_b - 3 t_f/4
     time, state, grid, values = straight_ramp()
-    found = conductance.growth_time(time, state, grid, values, G0, 1.5 * NS, 2.3 * NS)
+    found = core_timing.growth_time(time, state, grid, values, G0, 1.5 * NS, 2.3 * NS)
     assert found == pytest.approx(0.55 * NS, rel=1e-3)
-    assert conductance.growth_time(time, state, grid, values, 2 * G0, 1.5 * NS, 2.3 * NS) == pytest.approx(
+    assert core_timing.growth_time(time, state, grid, values, 2 * G0, 1.5 * NS, 2.3 * NS) == pytest.approx(
         0.275 * NS, rel=1e-3)
 
 
 def test_growth_time_before_the_crossing_is_negative():
     time, state, grid, values = straight_ramp()
-    found = conductance.growth_time(time, state, grid, values, G0, 1.0 * NS, 1.5 * NS)
+    found = core_timing.growth_time(time, state, grid, values, G0, 1.0 * NS, 1.5 * NS)
     assert found == pytest.approx(-0.25 * NS, rel=1e-3)
 
 
@@ -40,19 +40,19 @@ def test_growth_time_before_the_crossing_is_negative():
 def test_growth_time_bad_span(start, stop):
     time, state, grid, values = straight_ramp()
     with pytest.raises(ValueError):
-        conductance.growth_time(time, state, grid, values, G0, start, stop)
+        core_timing.growth_time(time, state, grid, values, G0, start, stop)
 
 
 def test_growth_time_garbled():
     time, state, grid, values = straight_ramp()
     with pytest.raises(ValueError, match="outside the sweep"):
-        conductance.growth_time(time, state, grid[:30], values[:30], G0, 1.5 * NS, 2.3 * NS)
+        core_timing.growth_time(time, state, grid[:30], values[:30], G0, 1.5 * NS, 2.3 * NS)
     with pytest.raises(ValueError):
-        conductance.growth_time(time, state[:-1], grid, values, G0, 1.5 * NS, 2.3 * NS)
+        core_timing.growth_time(time, state[:-1], grid, values, G0, 1.5 * NS, 2.3 * NS)
     with pytest.raises(ValueError):
-        conductance.growth_time(time[::-1], state, grid, values, G0, 1.5 * NS, 2.3 * NS)
+        core_timing.growth_time(time[::-1], state, grid, values, G0, 1.5 * NS, 2.3 * NS)
     with pytest.raises(ValueError):
-        conductance.growth_time(time, state, grid, values, 0.0, 1.5 * NS, 2.3 * NS)
+        core_timing.growth_time(time, state, grid, values, 0.0, 1.5 * NS, 2.3 * NS)
 
 
 # t_b of the model from the growth time

@@ -68,48 +68,23 @@ def test_parameter_file_missing(tmp_path):
 
 # row decks reused
 
-def test_deck_body_sets_parameter():
-    body = model_params.deck_body("benches/delay.sp", vcm=0.1)
-    assert ".param vcm=0.1" in body
-    assert ".include" not in body.lower()
-    assert "decision delay" not in body.splitlines()[0].lower()
+@pytest.fixture
+def row_deck(tmp_path, monkeypatch, cases):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "core_standin.spice"))
 
 
-def test_deck_body_unknown_parameter_fails():
+def test_deck_body_sets_parameter(row_deck):
+    lines = spice.bench_deck("benches/delay.sp", "delay", vcm=0.1).read_text().splitlines()
+    assert lines[-2:] == [".param vcm=0.1", ".end"]
+    assert lines.index(".param vcm=0.3") < lines.index(".param vcm=0.1")
+    assert lines[0].lower().startswith("* addquen decision delay")
+
+
+def test_deck_body_unknown_parameter_fails(row_deck):
     with pytest.raises(spice.SpiceError):
-        model_params.deck_body("benches/delay.sp", nothing=1)
-
-
-# latch delays from waveforms
-
-def write_edge(path, strobe_at, out_at, rising, vdd=1.8):
-    time = np.linspace(0, 17e-9, 3401)
-    strobe = np.clip((time - strobe_at) / 0.1e-9 + 0.5, 0, 1) * vdd
-    out = np.clip((time - out_at) / 0.05e-9 + 0.5, 0, 1) * vdd
-    if not rising:
-        out = vdd - out
-    np.savetxt(path, np.column_stack([time, strobe, time, out]))
-
-
-@pytest.mark.parametrize("first, second", [(0.3e-9, 0.5e-9), (0.5e-9, 0.3e-9)])
-def test_latch_delays_takes_slower_sign(tmp_path, first, second):
-    write_edge(tmp_path / "latch_0_p.txt", 12e-9, 12e-9 + first, True)
-    write_edge(tmp_path / "latch_0_n.txt", 12e-9, 12e-9 + second, False)
-    delays = model_params.latch_delays(tmp_path, "latch", [0.01], 1.8)
-    assert delays[0] == pytest.approx(0.5e-9, abs=5e-12)
-
-
-def test_latch_delays_wrong_direction_fails(tmp_path):
-    write_edge(tmp_path / "latch_0_p.txt", 12e-9, 12.3e-9, False)
-    write_edge(tmp_path / "latch_0_n.txt", 12e-9, 12.3e-9, False)
-    with pytest.raises(ValueError):
-        model_params.latch_delays(tmp_path, "latch", [0.01], 1.8)
-
-
-def test_latch_delays_missing_file(tmp_path):
-    write_edge(tmp_path / "latch_0_p.txt", 12e-9, 12.3e-9, True)
-    with pytest.raises(spice.SpiceError):
-        model_params.latch_delays(tmp_path, "latch", [0.01], 1.8)
+        spice.bench_deck("benches/delay.sp", "delay", nothing=1)
 
 
 # delay lines of the model's bench

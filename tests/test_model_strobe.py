@@ -3,8 +3,9 @@ import shutil
 
 import pytest
 
-from addquen import circuit, model_params, spice
+from addquen import model_params, spice
 
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NS = 1e-9
 
 # T_B = T_F = 10 tau0 gives K_s = exp(2.5), so A_PRE = 0.1 leaves A_s = 6.84
@@ -91,8 +92,8 @@ def test_read_delay_deck_garbled(change):
 @pytest.fixture
 def standin(tmp_path, monkeypatch, cases):
     kit = tmp_path / "kit"
-    (kit / circuit.KIT_CELLS).parent.mkdir(parents=True)
-    shutil.copy(cases / "kit_standin.spice", kit / circuit.KIT_CELLS)
+    (kit / KIT_CELLS).parent.mkdir(parents=True)
+    shutil.copy(cases / "kit_standin.spice", kit / KIT_CELLS)
     monkeypatch.setenv("PDK_ROOT", str(kit))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))

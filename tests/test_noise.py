@@ -69,17 +69,9 @@ def test_garbled_spectrum():
 def test_divider_noise_from_ngspice(tmp_path, monkeypatch, cases):
     # input-referred noise of the divider is 1.5 sqrt(4kT (1k || 2k)), flat in f
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "divider.spice"))
-    body = """
-V1 top 0 dc 1.8 ac 1
-X1 top middle divider
-.control
-noise v(middle) V1 dec 20 1k 100G
-setplot noise1
-wrdata inoise.txt inoise_spectrum
-.endc
-"""
-    spice.run(spice.write_deck("noise", body, "divider noise", use_header=False))
+    spice.run_bench("tests/cases/noise_divider.sp", "noise")
     frequency, density = read_inoise(tmp_path / "inoise.txt")
     thermal = 1.5 * math.sqrt(4 * BOLTZMANN * 300.15 * 2000 / 3)
     assert density[0] == pytest.approx(thermal, rel=0.002)

@@ -11,32 +11,14 @@ from addquen import spice
 def bench(tmp_path, monkeypatch, cases):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "divider.spice"))
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
     return tmp_path
 
 
-DIVIDER = """
-V1 top 0 dc 0 pulse(0 1.8 1n 10p 10p 5n 10n)
-X1 top middle divider
-.control
-op
-let middle = v(middle)
-echo "middle_op = $&middle"
-tran 10p 8n
-meas tran middle_peak MAX v(middle)
-meas tran rise_time WHEN v(middle)=0.6 RISE=1
-wrdata divider.txt v(middle) v(top)
-set wr_singlescale
-set wr_vecnames
-wrdata divider_single.txt v(middle) v(top)
-.endc
-"""
-
-
-def test_divider_known_answer(bench):
-    deck = spice.write_deck("divider", DIVIDER, "resistor divider", use_header=False)
+def test_divider_known_answer(bench, cases):
+    deck = spice.bench_deck(cases / "divider_tran.sp", "divider")
     text = deck.read_text()
-    assert text.splitlines()[0] == "resistor divider"
+    assert text.splitlines()[0] == "* Resistor divider, operating point and step response"
     assert "set num_threads=1" in text
     figures = spice.parse_figures(spice.run(deck))
     assert figures["middle_op"] == pytest.approx(0.0, abs=1e-12)
@@ -46,8 +28,8 @@ def test_divider_known_answer(bench):
 
 
 @pytest.mark.parametrize("name", ["divider.txt", "divider_single.txt"])
-def test_wrdata_layouts(bench, name):
-    spice.run(spice.write_deck("divider", DIVIDER, "resistor divider", use_header=False))
+def test_wrdata_layouts(bench, cases, name):
+    spice.run_bench(cases / "divider_tran.sp", "divider")
     time, values = spice.read_wrdata(bench / name)
     assert values.shape == (time.size, 2)
     assert time[0] == 0.0 and np.all(np.diff(time) > 0)
@@ -57,16 +39,8 @@ def test_wrdata_layouts(bench, name):
     assert np.allclose(values[pulse, 0], expected, atol=5e-3)
 
 
-def test_wrdata_complex(bench):
-    body = """
-V1 top 0 dc 0 ac 1
-X1 top middle divider
-.control
-ac dec 10 1e6 1e10
-wrdata divider_ac.txt v(middle) v(top)
-.endc
-"""
-    spice.run(spice.write_deck("ac", body, "divider ac", use_header=False))
+def test_wrdata_complex(bench, cases):
+    spice.run_bench(cases / "divider_ac.sp", "ac")
     frequency, values = spice.read_wrdata(bench / "divider_ac.txt", complex_data=True)
     assert values.shape == (frequency.size, 2)
     assert values[0, 0].real == pytest.approx(2 / 3, rel=1e-3)
@@ -79,52 +53,47 @@ wrdata divider_ac.txt v(middle) v(top)
     assert corner == pytest.approx(239e6, rel=0.05)
 
 
-def test_header_is_included(bench, monkeypatch):
+@pytest.mark.parametrize("level, expected", [(None, 1.0), (0.6, 0.4), (3.0, 2.0)])
+def test_parameter_follows_the_deck(bench, cases, level, expected):
+    settings = {} if level is None else {"level": level}
+    output = spice.run_bench(cases / "divider_level.sp", "level", **settings)
+    assert spice.parse_figures(output)["v(middle)"] == pytest.approx(expected)
+
+
+def test_unknown_parameter_fails(bench, cases):
+    with pytest.raises(spice.SpiceError, match="no .param supply"):
+        spice.bench_deck(cases / "divider_level.sp", "level", supply=1.0)
+
+
+def test_header_is_included(bench, cases, monkeypatch):
     header = bench / "header.spice"
-    header.write_text(".param supply=1.5\n")
+    header.write_text(".param vdd=1.2\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    body = """
-V1 top 0 dc {supply}
-X1 top middle divider
-.control
-op
-print v(middle)
-.endc
-"""
-    deck = spice.write_deck("header", body, "divider from the header's supply")
-    assert spice.parse_figures(spice.run(deck))["v(middle)"] == pytest.approx(1.0)
+    text = spice.bench_deck(cases / "divider_level.sp", "header").read_text()
+    assert text.splitlines()[1] == f'.include "{header}"'
 
 
-def test_error_in_deck_raises(bench):
-    body = """
-V1 top 0 dc 1.8
-X1 top middle nosuch
-.op
-"""
+def test_error_in_deck_raises(bench, cases):
     with pytest.raises(spice.SpiceError):
-        spice.run(spice.write_deck("broken", body, "broken deck", use_header=False))
+        spice.run_bench(cases / "divider_broken.sp", "broken")
 
 
-def test_failed_measure_raises(bench):
-    body = """
-V1 top 0 dc 0 pulse(0 1.8 1n 10p 10p 5n 10n)
-X1 top middle divider
-.tran 10p 8n
-.meas tran never WHEN v(middle)=5
-"""
+def test_failed_measure_raises(bench, cases):
     with pytest.raises(spice.SpiceError):
-        spice.run(spice.write_deck("failing", body, "failed measure", use_header=False))
+        spice.run_bench(cases / "divider_failing.sp", "failing")
 
 
-def test_missing_environment_raises(bench, monkeypatch, tmp_path):
+def test_missing_environment_raises(bench, cases, monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(spice.SpiceError):
-        spice.write_deck("divider", DIVIDER, "divider", use_header=True)
+        spice.bench_deck(cases / "divider_tran.sp", "divider")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     with pytest.raises(spice.SpiceError):
-        spice.write_deck("divider", DIVIDER, "divider", use_header=False)
+        spice.bench_deck(cases / "divider_tran.sp", "divider")
     monkeypatch.delenv("SIGNOFF_DIR")
     with pytest.raises(spice.SpiceError):
-        spice.write_deck("divider", DIVIDER, "divider", use_header=False)
+        spice.bench_deck(cases / "divider_tran.sp", "divider")
 
 
 def test_missing_deck_raises(tmp_path):
@@ -192,27 +161,12 @@ def test_wrdata_garbled(tmp_path):
 
 # mismatch switched off after the header
 
-SWITCH_HEADER = ".param mc_mm_switch=1\n"
-SWITCH_BODY = """
-V1 top 0 dc {mc_mm_switch}
-X1 top middle divider
-.control
-op
-let switch_value = v(top)
-print switch_value
-.endc
-"""
-
-
 @pytest.mark.parametrize("nominal, expected", [(False, 1.0), (True, 0.0)])
-def test_nominal_devices_turns_the_switch_off(bench, monkeypatch, nominal, expected):
-    header = bench / "header.spice"
-    header.write_text(SWITCH_HEADER)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+def test_nominal_devices_turns_the_switch_off(bench, cases, nominal, expected):
     if nominal:
         with spice.nominal_devices():
-            deck = spice.write_deck("switch", SWITCH_BODY, "mismatch switch")
+            deck = spice.bench_deck(cases / "mismatch_switch.sp", "switch")
     else:
-        deck = spice.write_deck("switch", SWITCH_BODY, "mismatch switch")
+        deck = spice.bench_deck(cases / "mismatch_switch.sp", "switch")
     assert spice.parse_figures(spice.run(deck))["switch_value"] == expected
     assert spice.MISMATCH == [True]

@@ -22,3 +22,11 @@ RCT CT VSS 1meg
 C1 CO VSS 10f
 C2 CON VSS 10f
 .ends addquen_core
+
+.subckt addquen_ramp VDD VSS CLK TAILG STROBE PB PC VREST NB
+RSTROBE STROBE VSS 1meg
+.ends addquen_ramp
+
+.subckt addquen_latch VDD VSS CO CON STROBE OUT
+ROUT OUT VSS 1meg
+.ends addquen_latch
