@@ -174,11 +174,32 @@ def read(time, clock, tm, out, sdo, inputs, vdd, offset):
     return reading
 
 
-def half_point(reading):
-    """Input (V) where the frames' count of ones crosses half the decisions."""
+def staircase(reading):
+    """Inputs (mV) and counts of the frames, in input order."""
     ordered = sorted(reading.frames, key=lambda frame: frame.input)
     if len(ordered) < 2:
         raise ValueError(f"{len(ordered)} frame(s) read: the staircase needs at least two")
-    inputs_mv = [frame.input * 1e3 for frame in ordered]
-    counts = [frame.count for frame in ordered]
-    return offset_from_counts(inputs_mv, counts) * 1e-3
+    return [frame.input * 1e3 for frame in ordered], [frame.count for frame in ordered]
+
+
+def half_point(reading):
+    """Input (V) where the frames' count of ones crosses half the decisions."""
+    return offset_from_counts(*staircase(reading)) * 1e-3
+
+
+def resolution(reading):
+    """Input (V) that the count's binomial spread at 50% spans on the staircase's slope there.
+
+    The slope is taken from the last frame below half to the first above it, on
+    either side of every crossing. A step from 0 straight to 64 shows no slope.
+    """
+    half_point(reading)
+    inputs_mv, counts = staircase(reading)
+    below = [index for index, count in enumerate(counts) if count < DECISIONS / 2]
+    above = [index for index, count in enumerate(counts) if count > DECISIONS / 2]
+    lower = max(index for index in below if index < above[0])
+    upper = min(index for index in above if index > below[-1])
+    if upper == lower + 1 and (counts[lower], counts[upper]) == (0, DECISIONS):
+        raise ValueError(f"the count steps from 0 to {DECISIONS} between two frames, so it has no slope to read")
+    slope = (counts[upper] - counts[lower]) / (inputs_mv[upper] - inputs_mv[lower])
+    return np.sqrt(DECISIONS * 0.5 * 0.5) / slope * 1e-3

@@ -34,5 +34,7 @@ while step <= steps
   wrdata core_sweep_ac.txt v(xdut.co,xdut.con)
   let step = step + 1
 end
+let core_g_high_us = 2e6 * real(1 / (v(xdut.co) - v(xdut.con)))
+print core_g_high_us
 .endc
 .end

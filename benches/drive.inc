@@ -10,9 +10,9 @@ XCKD CKS VSS VSS BENCH BENCH CLK sky130_fd_sc_hd__inv_4
 * reference current into the pin
 IREF BENCH IREF 10u
 
-* inputs through the source impedance, noiseless because its noise is the bench's, not the IP's
-RP SP INP 1k noisy=0
-RN SN INN 1k noisy=0
+* inputs through the source impedance
+RP SP INP 1k
+RN SN INN 1k
 
 XDUT VDD VSS INP INN CLK IREF OUT addquen
 COUT OUT VSS 20f

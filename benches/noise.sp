@@ -22,6 +22,10 @@ op
 let load_pair_ohm = (v(vdd) - v(rt))/abs(i(vrt))
 print load_pair_ohm
 
+* the source resistors' noise is the bench's, not the IP's
+alter rp noisy = 0
+alter rn noisy = 0
+
 noise v(xdut.co,xdut.con) vin dec 20 1k 100g
 setplot noise1
 wrdata noise_core.txt inoise_spectrum

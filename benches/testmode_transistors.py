@@ -4,11 +4,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import circuit, conductance, model_params, spice, testmode_sim, testmode_trace  # noqa: E402
+from addquen import model_params, spice, testmode_sim, testmode_trace  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = "benches/testmode_transistors.sp"
 TIMESCALE = ROOT / "tb" / "addquen_cosim_timescale.sv"
 VCM = 0.3
 
@@ -23,7 +24,7 @@ def compile_logic(folder):
 
 
 def main():
-    print(conductance.netlist_line())
+    print(spice.netlist_line())
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
@@ -33,12 +34,12 @@ def main():
     offset = model_params.transistor_offset(VCM, "testmode_transistors_offset")
 
     compile_logic(folder)
-    body = circuit.whole_circuit() + "\n" + model_params.deck_body(DECK, vcm=VCM, offset=offset)
-    spice.run(spice.write_deck("testmode_transistors", body, "* addquen test mode on transistors"))
+    spice.run_bench("benches/testmode_transistors.sp", "testmode_transistors", vcm=VCM, offset=offset)
     time, values = spice.read_wrdata(folder / "testmode.txt")
-    if values.shape[1] != 5:
-        raise ValueError("testmode.txt: expected v(clk), v(tm), v(out), v(sdo) and the input")
-    reading = testmode_trace.read(time, *values.T, vdd=vdd, offset=offset)
+    if values.shape[1] != 6:
+        raise ValueError("testmode.txt: expected v(clk), v(tm), v(out), v(sdo), the input and the dither")
+    clock, tm, out, sdo, inputs, dither = values.T
+    reading = testmode_trace.read(time, clock, tm, out, sdo, inputs, vdd=vdd, offset=offset)
 
     for problem in reading.problems:
         print(f"miss: {problem}")
@@ -49,6 +50,9 @@ def main():
     spice.figure("transistor_offset_mv", offset * 1e3)
     spice.figure("testmode_offset_mv", read_offset * 1e3)
     spice.figure("error_mv", abs(read_offset - offset) * 1e3)
+    spice.figure("resolution_mv", testmode_trace.resolution(reading) * 1e3)
+    rising = testmode_trace.crossings(time, clock, vdd / 2)
+    spice.figure("dither_mv", np.std(np.interp(rising, time, dither)) * 1e3)
     spice.figure("frames", len(reading.frames))
     spice.figure("decisions_checked", reading.decisions_checked)
     spice.figure("wrong_decisions", reading.wrong_decisions)

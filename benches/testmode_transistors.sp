@@ -11,7 +11,7 @@
 * start bit.
 VCMP CMP 0 {vcm+offset/2}
 VCMN CMN 0 {vcm-offset/2}
-VSP SP CMP PWL(0 2.5m
+VSP NOMINAL CMP PWL(0 2.5m
 + 12.5n 2.5m 12.6n -2.5m 32.5n -2.5m 32.6n 2.5m 52.5n 2.5m 52.6n -2.5m
 + 72.5n -2.5m 72.6n 2.5m 92.5n 2.5m 92.6n -2.5m 112.5n -2.5m 112.6n 2.5m
 + 132.5n 2.5m 132.6n -2.5m 152.5n -2.5m 152.6n 2.5m 172.5n 2.5m 172.6n -2.5m
@@ -27,6 +27,15 @@ VSN SN CMN PWL(0 -2.5m
 + 252.5n -2.5m 252.6n 2.5m 272.5n 2.5m 272.6n 0.375m
 + 1552.5n 0.375m 1552.6n 0.125m 2992.5n 0.125m 2992.6n -0.125m
 + 4432.5n -0.125m 4432.6n -0.375m)
+
+* Gaussian dither of 0.5 mV rms, near the comparator's noise at tt, so the
+* frames count fractions of 64 as production test sees them. It changes half a
+* nanosecond after every falling clock edge, so each decision sees a value of
+* its own, and it repeats under the header's seed. The frames are read against
+* the nominal input at NOMINAL, without it. Its steps fall between the input's
+* breakpoints at 12.5 and 12.6 ns, because on the same breakpoint the transient
+* stopped with a timestep too small.
+VDITHER SP NOMINAL trrandom(2 20n 12.55n 0.5m 0)
 
 * TM through a kit buffer. It is low over the first falling edge, which clears
 * the logic, rises 5 ns after that edge, falls after seven counted decisions
@@ -48,9 +57,10 @@ AFROMLOGIC [SDO_D] [SDO] from_logic
 CSDO SDO VSS 10f
 
 .control
-save v(clk) v(tm) v(out) v(sdo) v(sp) v(sn)
+save v(clk) v(tm) v(out) v(sdo) v(sp) v(sn) v(nominal)
 tran 50p 6025n 0 50p
-let input = v(sp) - v(sn)
-wrdata testmode.txt v(clk) v(tm) v(out) v(sdo) input
+let input = v(nominal) - v(sn)
+let dither = v(sp) - v(nominal)
+wrdata testmode.txt v(clk) v(tm) v(out) v(sdo) input dither
 .endc
 .end

@@ -2,12 +2,15 @@ import numpy as np
 import pytest
 
 from addquen import testmode_trace
-from addquen.testmode_trace import FRAME_BITS, FRAME_CLOCKS, START_LATENCY, half_point, read
+from addquen.testmode_trace import FRAME_BITS, FRAME_CLOCKS, START_LATENCY, half_point, read, resolution
 
 VDD = 1.8
 PERIOD = 20e-9
 STEP = 0.1e-9
 OFFSET = -1.3e-3
+
+# 64 dither values 0.02 mV apart, from -0.64 to +0.62 mV, one per decision in turn
+DITHER = [0.02e-3 * (value - 32) for value in range(64)]
 
 
 def rising_edge(clock):
@@ -22,13 +25,15 @@ class Trace:
     """Waveforms of an ideal comparator and test-mode logic, one sample per 0.1 ns.
 
     TM rises at each time in `ups` and falls at each time in `downs`. Each
-    rising edge decides inputs[clock] against the offset, and the logic frames
+    rising edge decides inputs[clock] plus its dither against the offset, and
+    the waveform of the input holds no dither, as in the deck. The logic frames
     the count as the RTL intends, START_LATENCY falling edges after the first
     one that follows a TM rise.
     """
 
-    def __init__(self, inputs, ups, downs=(), offset=OFFSET):
+    def __init__(self, inputs, ups, downs=(), offset=OFFSET, dither=(0.0,)):
         self.clocks = len(inputs)
+        decided = [value + dither[clock % len(dither)] > offset for clock, value in enumerate(inputs)]
         self.time = np.arange(0, falling_edge(self.clocks) + 5e-9, STEP)
         self.clock = np.where(((self.time - 2e-9) % PERIOD < PERIOD / 2) & (self.time >= 2e-9), VDD, 0.0)
         self.tm = np.zeros_like(self.time)
@@ -40,7 +45,7 @@ class Trace:
         self.out = np.zeros_like(self.time)
         for clock, value in enumerate(inputs):
             self.inputs[self.time >= falling_edge(clock - 1) + 0.5e-9] = value
-            self.out[self.time >= rising_edge(clock) + 2e-9] = VDD * (value > offset)
+            self.out[self.time >= rising_edge(clock) + 2e-9] = VDD * decided[clock]
 
         self.sdo = np.zeros_like(self.time)
         self.starts = []
@@ -49,8 +54,8 @@ class Trace:
             first = int(np.ceil((up - 12e-9) / PERIOD))
             start = first + START_LATENCY
             while falling_edge(start + FRAME_BITS) < end:
-                decided = [inputs[clock] > offset for clock in range(start - 63, start + 1)]
-                self.send(start, [1] + [int(bit) for bit in format(sum(decided), "07b")])
+                count = sum(decided[start - 63:start + 1])
+                self.send(start, [1] + [int(bit) for bit in format(count, "07b")])
                 self.starts.append(start)
                 start += FRAME_CLOCKS
 
@@ -120,6 +125,61 @@ def test_half_point_follows_a_step_away_from_the_search():
     reading = Trace(inputs, TM_UPS, TM_DOWNS, offset=searched - 0.4e-3).read(searched)
     assert [frame.count for frame in reading.frames] == [0, 64, 64, 64]
     assert half_point(reading) == pytest.approx(searched - 0.5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels_mv", [[-0.75, -0.25, 0.25, 0.75], [0.75, 0.25, -0.25, -0.75]])
+def test_dithered_frames_count_fractions(levels_mv):
+    # the comparator trips 0.1 mV below the searched offset, so the dither
+    # passes 0, 24, 49 and 64 of the 64 decisions at -0.75 to +0.75 mV, and
+    # the count crosses 32 at -0.25 + 0.5 * 8/25 = -0.09 mV
+    searched = 2.7e-3
+    trace = Trace(staircase(levels_mv, searched), TM_UPS, TM_DOWNS, searched - 0.1e-3, DITHER)
+    reading = trace.read(searched)
+    counts = {0.75: 64, 0.25: 49, -0.25: 24, -0.75: 0}
+    assert [frame.count for frame in reading.frames] == [counts[level] for level in levels_mv]
+    assert [(frame.input - searched) * 1e3 for frame in reading.frames] == pytest.approx(levels_mv, abs=1e-9)
+    assert reading.problems == []
+    assert reading.wrong_decisions == 0
+    assert half_point(reading) == pytest.approx(searched - 0.09e-3, abs=1e-9)
+    assert resolution(reading) == pytest.approx(4 / 50 * 1e-3, rel=1e-9)
+
+
+def frames(counts, levels_mv=(-0.75, -0.25, 0.25, 0.75)):
+    return testmode_trace.Reading(frames=[testmode_trace.Frame(start=0.0, count=count, input=level * 1e-3)
+                                          for count, level in zip(counts, levels_mv)])
+
+
+@pytest.mark.parametrize("counts, expected_mv", [
+    ([4, 20, 44, 60], 4 / 48),
+    ([1, 9, 31, 55], 4 / 48),
+    ([10, 32, 50, 64], 4 / 40),
+    ([10, 34, 30, 50], 4 / (40 / 1.5)),
+])
+def test_resolution_is_the_spread_over_the_slope_at_half(counts, expected_mv):
+    # 4 ones of binomial spread at p = 0.5 over the slope between the frames
+    # around 32. Where a frame reads 32, or the count crosses 32 twice, the
+    # slope spans the frames outside them.
+    assert resolution(frames(counts)) == pytest.approx(expected_mv * 1e-3, rel=1e-9)
+
+
+def test_resolution_reads_frames_in_either_order():
+    reading = frames([60, 44, 20, 4], (0.75, 0.25, -0.25, -0.75))
+    assert resolution(reading) == pytest.approx(4 / 48 * 1e-3, rel=1e-9)
+    assert half_point(reading) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("counts", [
+    [32, 32, 32, 32],
+    [0, 0, 0, 0],
+    [64, 64, 64, 64],
+    [0, 5, 20, 30],
+    [60, 44, 20, 4],
+    [0, 0, 64, 64],
+    [64],
+])
+def test_flat_falling_or_stepped_staircase_gives_no_resolution(counts):
+    with pytest.raises(ValueError):
+        resolution(frames(counts))
 
 
 # misses
