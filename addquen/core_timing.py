@@ -40,7 +40,6 @@ class Timing:
     tau0_growth: float
     g_growth_over_g0: float
     growth_time: float
-    common_at_strobe: float
     swing: float
 
 
@@ -49,6 +48,11 @@ class Sweep:
     tailg: np.ndarray
     gate_source: np.ndarray
     conductance: np.ndarray
+
+
+def positive(name, value):
+    if not (value > 0 and math.isfinite(value)):
+        raise ValueError(f"{name} must be positive and finite, got {value}")
 
 
 # waveform reading
@@ -61,8 +65,7 @@ def crossing(time, signal, level, after=-math.inf, rising=True):
     passing = (before < 0) & (next_ >= 0) if rising else (before > 0) & (next_ <= 0)
     index = np.nonzero(passing & (time[:-1] >= after))[0]
     if index.size == 0:
-        edge = "rise" if rising else "fall"
-        raise ValueError(f"signal does not {edge} through {level:.3g} after {after:.3g} s")
+        raise ValueError(f"signal does not {'rise' if rising else 'fall'} through {level:.3g} after {after:.3g} s")
     i = index[0]
     return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
 
@@ -107,15 +110,14 @@ def sweep_levels(tailg, margin=SWEEP_MARGIN, points=SWEEP_STEPS + 1):
     if not (margin >= 0 and points >= 3):
         raise ValueError(f"bad sweep: margin {margin}, {points} points")
     low, high = float(np.min(tailg)) - margin, float(np.max(tailg)) + margin
-    if high - low <= 0:
+    if high <= low:
         raise ValueError("TAILG does not move and the margin is zero")
     return np.linspace(low, high, points)
 
 
 def pair_gate_source(co, con, source):
     """Gate-source voltage of the cross-coupled pair at balance."""
-    co = checks.series("co", co)
-    _, con = checks.pair("co", co, "con", con)
+    co, con = checks.pair("co", co, "con", con)
     _, source = checks.pair("co", co, "source", source)
     return 0.5 * (co + con) - source
 
@@ -128,8 +130,7 @@ def differential_conductance(voltage, g0, current=1.0):
     if not np.all(np.isfinite(voltage)) or np.any(voltage == 0):
         raise ValueError("v(co,con) is zero, nan or inf")
     admittance = 2.0 * current / voltage
-    worst = float(np.max(np.abs(admittance.imag)))
-    if worst > IMAGINARY_LIMIT * g0:
+    if (worst := float(np.max(np.abs(admittance.imag)))) > IMAGINARY_LIMIT * g0:
         raise ValueError(f"imaginary part {worst:.3g} S is over {IMAGINARY_LIMIT:.0%} of g0: "
                          "the test frequency is too high")
     return admittance.real
@@ -137,12 +138,11 @@ def differential_conductance(voltage, g0, current=1.0):
 
 def read_sweep(folder, name, levels, g0):
     """The sweep deck's TAILG, pair gate-source voltage and G at each step."""
-    folder = Path(folder)
     levels = checks.series("levels", levels, minimum=3)
-    _, op = spice.read_wrdata(folder / f"{name}_op.txt")
+    _, op = spice.read_wrdata(Path(folder) / f"{name}_op.txt")
     if op.shape != (levels.size, 4):
         raise ValueError(f"{name}_op.txt: expected {levels.size} rows of 4 vectors, found {op.shape}")
-    frequency, ac = spice.read_wrdata(folder / f"{name}_ac.txt", complex_data=True)
+    frequency, ac = spice.read_wrdata(Path(folder) / f"{name}_ac.txt", complex_data=True)
     if ac.shape != (levels.size, 1):
         raise ValueError(f"{name}_ac.txt: expected {levels.size} rows of v(co,con), found {ac.shape}")
     if not np.allclose(frequency, TEST_FREQUENCY):
@@ -152,26 +152,23 @@ def read_sweep(folder, name, levels, g0):
         raise ValueError(f"{name}_op.txt: TAILG steps differ from the deck's")
 
     # a latched core gives a G that no longer describes the balanced core
-    imbalance = np.abs(co - con)
-    worst = int(np.argmax(imbalance))
-    if imbalance[worst] > BALANCE_LIMIT:
-        raise ValueError(f"core off balance by {imbalance[worst] * 1e3:.3g} mV "
+    worst = int(np.argmax(np.abs(co - con)))
+    if abs(co[worst] - con[worst]) > BALANCE_LIMIT:
+        raise ValueError(f"core off balance by {abs(co[worst] - con[worst]) * 1e3:.3g} mV "
                          f"at TAILG = {tailg[worst]:.4g} V")
-    return Sweep(tailg=tailg, gate_source=pair_gate_source(co, con, source),
-                 conductance=differential_conductance(ac[:, 0], g0))
+    return Sweep(tailg, pair_gate_source(co, con, source), differential_conductance(ac[:, 0], g0))
 
 
 def run_sweep(levels, g0, schematic=()):
     """benches/core_sweep.sp from the first to the last of the levels, equally spaced."""
-    levels = checks.series("levels", levels, minimum=3)
-    checks.increasing("levels", levels)
+    levels = checks.increasing("levels", checks.series("levels", levels, minimum=3))
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # wrdata appends here, so output left from an earlier run must go first
     for suffix in ("op", "ac"):
         (folder / f"core_sweep_{suffix}.txt").unlink(missing_ok=True)
-    spice.run_bench("benches/core_sweep.sp", "core_sweep", schematic, tailg_low=levels[0],
-                    tailg_high=levels[-1], steps=levels.size - 1)
+    spice.run_bench("benches/core_sweep.sp", "core_sweep", schematic,
+                    tailg_low=levels[0], tailg_high=levels[-1], steps=levels.size - 1)
     return read_sweep(folder, "core_sweep", levels, g0)
 
 
@@ -180,9 +177,8 @@ def conductance_in_time(state, grid, conductance):
     grid, conductance = checks.pair("grid", grid, "conductance", conductance, minimum=3)
     checks.increasing("grid", grid)
     state = checks.series("state", state, minimum=1)
-    low, high = float(np.min(state)), float(np.max(state))
-    if low < grid[0] or high > grid[-1]:
-        raise ValueError(f"waveform spans {low:.4g} to {high:.4g} V, "
+    if np.min(state) < grid[0] or np.max(state) > grid[-1]:
+        raise ValueError(f"waveform spans {np.min(state):.4g} to {np.max(state):.4g} V, "
                          f"outside the sweep's {grid[0]:.4g} to {grid[-1]:.4g} V")
     return np.interp(state, grid, conductance)
 
@@ -194,8 +190,7 @@ def ramp_timing(time, state, grid, conductance, g0, start, stop):
     near = (time >= start) & (time <= stop)
     if np.count_nonzero(near) < 3:
         raise ValueError(f"fewer than 3 samples from {start:.3g} to {stop:.3g} s")
-    return window.tf_from_conductance(
-        time[near], conductance_in_time(state[near], grid, conductance), g0)
+    return window.tf_from_conductance(time[near], conductance_in_time(state[near], grid, conductance), g0)
 
 
 def growth_time(time, state, grid, conductance, g0, start, stop):
@@ -206,12 +201,10 @@ def growth_time(time, state, grid, conductance, g0, start, stop):
     """
     time, state = checks.pair("time", time, "state", state, minimum=3)
     checks.increasing("time", time)
-    if not (g0 > 0 and math.isfinite(g0)):
-        raise ValueError(f"g0 must be positive and finite, got {g0}")
+    positive("g0", g0)
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"span {start:.4g} to {stop:.4g} s is empty or outside the waveform")
-    inside = (time > start) & (time < stop)
-    moments = np.concatenate([[start], time[inside], [stop]])
+    moments = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
     values = conductance_in_time(np.interp(moments, time, state), grid, conductance)
     return float(-np.trapezoid(values, moments) / g0)
 
@@ -228,8 +221,7 @@ def conductance_at(time, tailg, grid_tailg, grid_conductance, at, flat=FLAT_TAIL
     if not time[0] <= at <= time[-1]:
         raise ValueError(f"{at:.4g} s is outside the waveform")
     slope = np.gradient(tailg, time)
-    local = float(np.interp(at, time, slope))
-    if abs(local) > flat * np.max(np.abs(slope)):
+    if abs(local := float(np.interp(at, time, slope))) > flat * np.max(np.abs(slope)):
         raise ValueError(f"TAILG still moves at {at:.4g} s ({local:.3g} V/s), "
                          "so its static conductance does not hold there")
     return float(conductance_in_time(np.interp([at], time, tailg), grid_tailg, grid_conductance)[0])
@@ -255,8 +247,7 @@ def pick_growth(candidates, low=GROWTH_LOW, high=GROWTH_HIGH):
     usable = [(charge, index) for index, (charge, level, peak) in enumerate(candidates)
               if abs(level) < low and peak >= high]
     if not usable:
-        raise ValueError(f"no growth run starts below {low * 1e3:.3g} mV "
-                         f"and reaches {high * 1e3:.3g} mV")
+        raise ValueError(f"no growth run starts below {low * 1e3:.3g} mV and reaches {high * 1e3:.3g} mV")
     return max(usable)[1]
 
 
@@ -266,9 +257,8 @@ def referred_tau0(tau0_growth, g_growth, g0):
     t_f is taken against g0 = 1/R, so tau0 must be too: their product is then
     2C over the slope of G at the crossing, whichever G the growth was fitted at.
     """
-    for label, value in (("tau0_growth", tau0_growth), ("g0", g0)):
-        if not (value > 0 and math.isfinite(value)):
-            raise ValueError(f"{label} must be positive and finite, got {value}")
+    positive("tau0_growth", tau0_growth)
+    positive("g0", g0)
     if not (math.isfinite(g_growth) and g_growth < 0):
         raise ValueError(f"G where the growth was fitted is {g_growth:.3g} S: the core was not regenerating")
     return tau0_growth * abs(g_growth) / g0
@@ -300,9 +290,8 @@ def ramp(time, tailg, co, con, source, edge, g0, span, schematic=()):
         raise ValueError("fewer than 3 samples after the clock edge")
     sweep = run_sweep(sweep_levels(tailg[near]), g0, schematic)
     stop = balanced_until(time, co, con, edge, edge + span)
-    t_f, zero = ramp_timing(time, pair_gate_source(co, con, source),
-                            sweep.gate_source, sweep.conductance, g0, edge, stop)
-    return t_f, zero, sweep
+    return (*ramp_timing(time, pair_gate_source(co, con, source), sweep.gate_source, sweep.conductance,
+                         g0, edge, stop), sweep)
 
 
 def measure(schematic=()):
@@ -310,12 +299,9 @@ def measure(schematic=()):
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     output = spice.run_bench("benches/core_timing.sp", "core_timing", schematic)
-    names = ["load_current"] + [f"growth_charge_{run}" for run in range(GROWTH_RUNS)]
-    figures = spice.parse_figures(output, names=set(names))
-    if missing := [name for name in names if name not in figures]:
-        raise spice.SpiceError(f"core_timing: no {', '.join(missing)} in the output")
+    charges = [f"growth_charge_{run}" for run in range(GROWTH_RUNS)]
+    figures = spice.required(output, ["load_current"] + charges, "core_timing")
     r_load = load_resistance(LOAD_PROBE_VOLTS, figures["load_current"])
-    g0 = 1.0 / r_load
 
     # edge, strobe and the ramp from the run at rest
     time, values = spice.read_wrdata(folder / "core_timing_rest.txt")
@@ -324,14 +310,14 @@ def measure(schematic=()):
     clock, strobe, co, con, tailg, source = values.T
     edge = crossing(time, clock, vdd / 2)
     strobe_time = crossing(time, strobe, vdd / 2, edge)
-    t_f, zero, sweep = ramp(time, tailg, co, con, source, edge, g0, RAMP_SPAN, schematic)
-    state = pair_gate_source(co, con, source)
+    t_f, zero, sweep = ramp(time, tailg, co, con, source, edge, 1 / r_load, RAMP_SPAN, schematic)
 
     # growth from G's zero crossing to the strobe, while the core at rest stays balanced
     after_crossing = (time >= zero) & (time <= strobe_time)
     if np.max(np.abs(co - con)[after_crossing], initial=0.0) > BALANCE_LIMIT:
         raise ValueError("the core at rest parts before the strobe, so its static G does not hold there")
-    growth = growth_time(time, state, sweep.gate_source, sweep.conductance, g0, zero, strobe_time)
+    growth = growth_time(time, pair_gate_source(co, con, source), sweep.gate_source, sweep.conductance,
+                         1 / r_load, zero, strobe_time)
     rest = float(np.interp(strobe_time, time, co - con))
 
     # the core's own swing in each charged run, from the sense stage's resolution on
@@ -343,16 +329,14 @@ def measure(schematic=()):
         differential = run_values[:, 0] - run_values[:, 1]
         start = resolved(run_time, run_values[:, 2], run_values[:, 3], vdd / 2, strobe_time)
         peak = float(np.max(np.abs(differential[run_time >= start])))
-        candidates.append((figures[f"growth_charge_{run}"], float(np.interp(start, run_time, differential)), peak))
+        candidates.append((figures[charges[run]], float(np.interp(start, run_time, differential)), peak))
         runs.append((run_time, differential, start))
 
     # gain to the strobe from the largest charge that stays linear there
-    responses = [float(np.interp(strobe_time, run_time, differential)) - rest
-                 for run_time, differential, _ in runs]
+    responses = [float(np.interp(strobe_time, run_time, differential)) - rest for run_time, differential, _ in runs]
     linear = [run for run, response in enumerate(responses) if abs(response) < LINEAR_LIMIT]
     if not linear:
         raise ValueError(f"every test charge gives over {LINEAR_LIMIT * 1e3:.3g} mV at the strobe")
-    gain = responses[linear[0]] / candidates[linear[0]][0]
 
     # growth time constant, referred to g0 through G where it was fitted
     run_time, differential, start = runs[pick_growth(candidates)]
@@ -360,7 +344,7 @@ def measure(schematic=()):
     middle = growth_middle(run_time, differential, start)
     g_growth = conductance_at(time, tailg, sweep.tailg, sweep.conductance, middle)
     return Timing(edge=edge, strobe=strobe_time, r_load=r_load, t_f=t_f, crossing=zero,
-                  tau0=referred_tau0(tau0_growth, g_growth, g0), gain=float(gain),
-                  tau0_growth=tau0_growth, g_growth_over_g0=g_growth * r_load, growth_time=growth,
-                  common_at_strobe=float(np.interp(strobe_time, time, 0.5 * (co + con))),
+                  tau0=referred_tau0(tau0_growth, g_growth, 1 / r_load),
+                  gain=responses[linear[0]] / candidates[linear[0]][0], tau0_growth=tau0_growth,
+                  g_growth_over_g0=g_growth * r_load, growth_time=growth,
                   swing=max(peak for _, _, peak in candidates))

@@ -9,6 +9,7 @@ import numpy as np
 
 from addquen import checks, core_timing, fits, latch, noise, spice
 
+
 @dataclass
 class Parameters:
     """Model parameters in SI units, named as the model's module parameters."""
@@ -91,14 +92,11 @@ class DelayDeck:
     strobe_2mv_fall: float
 
 
-DELAY_FIGURES = {"delay_ns": 1e-9, "delay_2mv_ns": 1e-9,
-                 "strobe_2mv_rise_mv": 1e-3, "strobe_2mv_fall_mv": 1e-3}
+DELAY_FIGURES = {"delay_ns": 1e-9, "delay_2mv_ns": 1e-9, "strobe_2mv_rise_mv": 1e-3, "strobe_2mv_fall_mv": 1e-3}
 
 
 def read_delay_deck(output, name="delay"):
-    figures = spice.parse_figures(output, names=set(DELAY_FIGURES))
-    if missing := [key for key in DELAY_FIGURES if key not in figures]:
-        raise spice.SpiceError(f"{name}: no {', '.join(missing)} in the output")
+    figures = spice.required(output, list(DELAY_FIGURES), name)
     return DelayDeck(*(figures[key] * scale for key, scale in DELAY_FIGURES.items()))
 
 
@@ -107,29 +105,21 @@ def transistor_decisions(vcm, name="delay"):
     return read_delay_deck(spice.run_bench("benches/delay.sp", name, vcm=vcm), name)
 
 
-def transistor_delay(vcm, name="delay"):
-    """The delay row's deck on this netlist: worst of rise and fall, at 5 and 2 mV (s)."""
-    deck = transistor_decisions(vcm, name)
-    return deck.delay, deck.delay_2mv
-
-
 def transistor_offset(vcm, name="offset"):
-    """The offset row's search on this netlist (V), INP - INN where OUT flips."""
+    """The offset row's search on this netlist (V), INP - INN where OUT flips.
+
+    A search that ends at a bound prints no offset_mv.
+    """
     output = spice.run_bench("benches/offset.sp", name, vcm=vcm)
-    figures = spice.parse_figures(output, names={"offset_mv"})
-    if "offset_mv" not in figures:
-        raise spice.SpiceError(f"{name}: the search ended at a bound, no offset_mv")
-    return figures["offset_mv"] * 1e-3
+    return spice.required(output, ["offset_mv"], name)["offset_mv"] * 1e-3
 
 
 # block simulations
 
 def gains(vcm, name="gains"):
     """Preamplifier gain and the core's gm_in/G at DC, clock low."""
-    figures = spice.parse_figures(spice.run_bench("benches/gains.sp", name, vcm=vcm),
-                                  names={"preamp_gain", "core_gain"})
-    if missing := {"preamp_gain", "core_gain"} - set(figures):
-        raise spice.SpiceError(f"{name}: no {', '.join(sorted(missing))} in the output")
+    output = spice.run_bench("benches/gains.sp", name, vcm=vcm)
+    figures = spice.required(output, ["preamp_gain", "core_gain"], name)
     return figures["preamp_gain"], figures["core_gain"]
 
 

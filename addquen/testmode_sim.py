@@ -1,4 +1,4 @@
-"""The real-number model and the test-mode logic together in Icarus, read back through SDO."""
+"""The real-number model and the test-mode logic in Icarus, read back through SDO."""
 
 import math
 import re
@@ -13,14 +13,9 @@ from addquen.count import COUNT_BITS, DECISIONS, parse_frames
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "addquen_model.sv"
 LOGIC = ROOT / "rtl" / "addquen_testmode.sv"
-SWEEP_BENCH = ROOT / "tb" / "addquen_sweep_tb.sv"
-SWEEP_TOP = "addquen_sweep_tb"
 PARAMETERS_TOP = "addquen_sweep_parameters"
-
 FRAME_BITS = COUNT_BITS + 1
 FRAME_CLOCKS = DECISIONS + FRAME_BITS
-END_MARK = "end"
-IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 # Guards against a hang only. A sweep of 200 inputs takes half a second.
 RUN_TIMEOUT_S = 600
@@ -30,74 +25,70 @@ class SimulationError(RuntimeError):
     pass
 
 
-def parameter_module(parameters, instance=f"{SWEEP_TOP}.model"):
-    """A root module that sets the model's parameters in the instance named."""
-    lines = [f"module {PARAMETERS_TOP};"]
-    for name, value in parameters.items():
-        if not isinstance(name, str) or not IDENTIFIER.match(name):
-            raise ValueError(f"model parameter name {name!r} is not an identifier")
-        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
-            raise ValueError(f"model parameter {name} = {value!r} is not a number")
-        if isinstance(value, (int, np.integer)):
-            text = str(int(value))
-        else:
-            if not math.isfinite(value):
-                raise ValueError(f"model parameter {name} = {value!r} is not finite")
-            text = repr(float(value))
-        lines.append(f"  defparam {instance}.{name} = {text};")
-    lines.append("endmodule")
-    return "\n".join(lines) + "\n"
-
-
 def run_icarus(command, folder, log_name):
-    """Run one Icarus step in folder; its output goes to log_name there."""
+    """Run one Icarus step in folder, keep its output in log_name there and return it."""
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise SimulationError(f"{command[0]} is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{command[0]} took over {RUN_TIMEOUT_S} s") from error
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"{command[0]} did not run: {error}") from error
     output = result.stdout + result.stderr
     (Path(folder) / log_name).write_text(output)
-    problems = [line for line in output.splitlines()
-                if re.search(r"\b(error|fatal|sorry)\b", line, re.IGNORECASE)]
+    problems = [line for line in output.splitlines() if re.search(r"\b(error|fatal|sorry)\b", line, re.I)]
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:3]) or output.strip()[-300:]
         raise SimulationError(f"{command[0]} failed (exit {result.returncode}): {detail}")
     return output
 
 
-def read_record(path):
-    """SDO bits and input indices, one pair per clock, from the sweep record."""
+def simulate(top, sources, folder, name=None, parameters=None, plusargs=()):
+    """Compile the sources under top and run them, with the parameters, if given, set in top.model."""
+    name = name or top
+    if missing := [source for source in sources if not Path(source).is_file()]:
+        raise SimulationError(f"missing source {missing[0]}")
+    files, roots = [str(source) for source in sources], ["-s", top]
+    if parameters is not None:
+        lines = [f"module {PARAMETERS_TOP};"]
+        for key, value in parameters.items():
+            if (not isinstance(key, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", key) or isinstance(value, bool)
+                    or not isinstance(value, (int, float, np.integer, np.floating)) or not math.isfinite(value)):
+                raise ValueError(f"model parameter {key!r} = {value!r} is not a name set to a finite number")
+            text = str(int(value)) if isinstance(value, (int, np.integer)) else repr(float(value))
+            lines.append(f"  defparam {top}.model.{key} = {text};")
+        files.append(f"{name}_parameters.sv")
+        roots += ["-s", PARAMETERS_TOP]
+        (Path(folder) / files[-1]).write_text("\n".join(lines + ["endmodule"]) + "\n")
+    run_icarus(["iverilog", "-g2012", "-o", f"{name}.vvp", *roots, *files], folder, f"{name}.compile.log")
+    return run_icarus(["vvp", "-n", f"{name}.vvp", *plusargs], folder, f"{name}.log")
+
+
+def read_lines(path, pattern, end=None):
+    """The groups of pattern on every line of a bench's file, and the match of its end line if it needs one."""
     path = Path(path)
     if not path.is_file():
-        raise SimulationError(f"no SDO record at {path}")
+        raise SimulationError(f"no {path.name} at {path}")
     lines = path.read_text().splitlines()
-    if not lines or lines[-1].strip() != END_MARK:
-        raise SimulationError(f"{path.name} stops before its end mark: the sweep did not finish")
-
-    bits, indices = [], []
-    for number, line in enumerate(lines[:-1], start=1):
-        fields = line.split()
-        if len(fields) != 2 or fields[0] not in ("0", "1") or not re.fullmatch(r"-?\d+", fields[1]):
-            raise SimulationError(f"{path.name} line {number}: expected SDO (0 or 1) and an input index, got {line!r}")
-        bits.append(int(fields[0]))
-        indices.append(int(fields[1]))
-    return bits, indices
+    last = re.fullmatch(end, lines.pop().strip()) if end and lines else None
+    if end and last is None:
+        raise SimulationError(f"{path.name} has no end line: the bench did not finish")
+    rows = [re.fullmatch(pattern, line.strip()) for line in lines]
+    if None in rows:
+        raise SimulationError(f"{path.name} line {rows.index(None) + 1}: unparsed {lines[rows.index(None)]!r}")
+    return [row.groups() for row in rows], last
 
 
-def read_frames(bits, cut=False):
-    """Start clocks and counts of the frames in SDO bits sampled once per clock.
+def read_record(path):
+    """SDO bits and input indices, one pair per clock, from the sweep record."""
+    rows, _ = read_lines(path, r"([01])\s+(-?\d+)", "end")
+    return [int(bit) for bit, _ in rows], [int(index) for _, index in rows]
 
-    The first high bit is the first start bit, and frames follow every
-    FRAME_CLOCKS clocks with SDO low between them. With cut, a last frame that
-    the end of bits cuts short (TM fell while it was sent) is left out.
-    """
-    record = kept = list(bits)
+
+def read_frames(bits, cut=False, start=None):
+    """Start clocks and counts of frames every FRAME_CLOCKS from start or the first high bit, less a cut last one."""
+    record = list(bits)
     if 1 not in record:
         raise ValueError("SDO never goes high: no frame in the record")
-    first = record.index(1)
+    first = record.index(1) if start is None else start
+    kept = record
     if cut:
         whole = (len(record) - first - FRAME_BITS) // FRAME_CLOCKS + 1
         if whole < 1:
@@ -105,72 +96,38 @@ def read_frames(bits, cut=False):
         kept = record[:first + FRAME_CLOCKS * (whole - 1) + FRAME_BITS]
     counts = parse_frames(kept, period=FRAME_CLOCKS, start=first)
     starts = [first + FRAME_CLOCKS * number for number in range(len(counts))]
-
-    # between frames SDO must stay low
-    for start in starts:
-        gap = record[start + FRAME_BITS:start + FRAME_CLOCKS]
-        if any(gap):
-            raise ValueError(f"SDO high between frames, {gap.index(1) + FRAME_BITS} clocks after the start bit at clock {start}")
+    for clock in starts:
+        if any(gap := record[clock + FRAME_BITS:clock + FRAME_CLOCKS]):
+            raise ValueError(f"SDO high {gap.index(1) + FRAME_BITS} clocks after the start bit at clock {clock}")
     return starts, counts
 
 
 def counts_from_record(bits, indices, inputs, frames):
-    """Counts for each input from one sweep record; raises where they can't be tied.
-
-    A frame's count covers the decisions of the DECISIONS clocks before its
-    start bit, so those clocks must all carry one input.
-    """
+    """Counts (inputs, frames) of one sweep record, where each frame's DECISIONS clocks see one input, in order."""
     if len(bits) != len(indices):
         raise ValueError(f"{len(bits)} SDO bits but {len(indices)} input indices")
     starts, counts = read_frames(bits)
-
-    # tie each count to the input its decisions saw
-    found = [[] for _ in range(inputs)]
-    for start, count in zip(starts, counts):
+    tied = []
+    for start in starts:
         if start < DECISIONS:
             raise ValueError(f"frame at clock {start} counts decisions from before the record")
-        seen = set(indices[start - DECISIONS:start])
-        if len(seen) != 1:
+        if len(seen := set(indices[start - DECISIONS:start])) != 1:
             raise ValueError(f"frame at clock {start} counts decisions under inputs {sorted(seen)}")
-        index = seen.pop()
-        if not 0 <= index < inputs:
-            raise ValueError(f"frame at clock {start} counts decisions under input {index}, outside 0..{inputs - 1}")
-        if any(found[later] for later in range(index + 1, inputs)):
-            raise ValueError(f"frame at clock {start} belongs to input {index}, after frames of a later input")
-        found[index].append(count)
-
-    for index, values in enumerate(found):
-        if len(values) != frames:
-            raise ValueError(f"input {index} has {len(values)} frames, expected {frames}")
-    return np.array(found, dtype=int)
+        tied += seen
+    if tied != [index for index in range(inputs) for _ in range(frames)]:
+        raise ValueError(f"frames belong to inputs {tied}, expected {frames} for each of 0 to {inputs - 1} in turn")
+    return np.array(counts, dtype=int).reshape(inputs, frames)
 
 
 def counts_for_inputs(parameters, inputs_v, folder, frames=1):
-    """Count of ones for each DC input (V), `frames` frames each, as an array (inputs, frames).
-
-    parameters maps the model's parameter names to values. Each input is held
-    for `frames` whole counting windows, in the order given, and every run
-    compiles afresh in folder.
-    """
+    """Count of ones for each DC input (V), held for `frames` counting windows each, as an array (inputs, frames)."""
     inputs_v = checks.series("inputs_v", inputs_v, minimum=1)
     if isinstance(frames, bool) or not isinstance(frames, (int, np.integer)) or frames < 1:
         raise ValueError(f"frames must be a whole number of at least 1, got {frames!r}")
-    frames = int(frames)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for source in (MODEL, LOGIC, SWEEP_BENCH):
-        if not source.is_file():
-            raise SimulationError(f"missing source {source}")
-
     (folder / "inputs.txt").write_text("".join(f"{value!r}\n" for value in inputs_v.tolist()))
-    (folder / "parameters.sv").write_text(parameter_module(dict(parameters)))
-    record = folder / "record.txt"
-    record.unlink(missing_ok=True)
-
-    run_icarus(["iverilog", "-g2012", "-o", "sweep.vvp", "-s", SWEEP_TOP, "-s", PARAMETERS_TOP,
-                str(MODEL), str(LOGIC), str(SWEEP_BENCH), "parameters.sv"], folder, "compile.log")
-    run_icarus(["vvp", "-n", "sweep.vvp", f"+frames={frames}", "+inputs=inputs.txt",
-                f"+record={record.name}"], folder, "run.log")
-
-    bits, indices = read_record(record)
-    return counts_from_record(bits, indices, len(inputs_v), frames)
+    (record := folder / "record.txt").unlink(missing_ok=True)
+    simulate("addquen_sweep_tb", [MODEL, LOGIC, ROOT / "tb" / "addquen_sweep_tb.sv"], folder, "sweep", dict(parameters),
+             [f"+frames={int(frames)}", "+inputs=inputs.txt", f"+record={record.name}"])
+    return counts_from_record(*read_record(record), len(inputs_v), int(frames))

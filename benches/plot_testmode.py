@@ -22,7 +22,8 @@ def main(run, target):
     inputs_mv, counts = table.T
     parameters = model_params.read_parameters(run / "model_parameters.txt")
     read_mv = count.offset_from_counts(inputs_mv, counts)
-    printed = plots.printed_once((run / "command.log").read_text(), "testmode_offset_mv", "command.log")
+    log = (run / "command.log").read_text()
+    printed = plots.figures(log, ["testmode_offset_mv"], "command.log")["testmode_offset_mv"]
     if abs(printed - read_mv) > 1e-3:
         raise ValueError(f"counts give {read_mv:.4g} mV, the run printed {printed:.4g} mV")
 

@@ -12,12 +12,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import core_timing, plots, spice, window  # noqa: E402
+from addquen import plots, spice, window  # noqa: E402
 
-# the window bench itself, found in this script's folder, for its own reading of the sweeps
+# the window bench itself, found in this script's folder, for its sweep's size and offset
 import window as bench  # noqa: E402
 
-FIGURES = ("sigma_fit_ns", "sigma_theory_ns", "centre_after_crossing_ns", "peak_response_mv")
+FIGURES = ("sigma_fit_ns", "sigma_theory_ns", "centre_after_crossing_ns", "strobe_after_crossing_ns",
+           "peak_response_mv")
 TITLES = {"the schematic": "schematic core, extracted preamplifier",
           "an extraction": "extracted preamplifier and core"}
 
@@ -31,26 +32,21 @@ def netlist_title(log):
 
 
 def measured(folder):
-    """Test-charge positions and the core's response at the strobe, as the bench took them."""
-    vdd = plots.deck_parameter((folder / "header.spice").read_text(), "vdd")
-    time, values = spice.read_wrdata(folder / "window_timing_base.txt")
-    if values.shape[1] != 9:
-        raise ValueError(f"window_timing_base.txt: expected 9 vectors, found {values.shape[1]}")
-    edge = core_timing.crossing(time, values[:, 0], vdd / 2)
-    strobe = core_timing.crossing(time, values[:, 1], vdd / 2, edge)
-
-    positions = plots.numbered(plots.sweep_positions((folder / "window_sweep.sp").read_text()))
-    rest = bench.differential_at(folder / "sweep_rest.txt", strobe)
-    response = np.array([bench.differential_at(folder / f"sweep_{index}.txt", strobe) - rest
-                         for index in range(positions.size)])
-    return positions + bench.CENTRE_OFFSET, response, strobe
+    """Test-charge positions and the core's response at the strobe less its value at rest, as the bench took them."""
+    sweep = (folder / "window_sweep.log").read_text()
+    positions, response = plots.window_steps(sweep)
+    if positions.size != bench.POSITIONS:
+        raise ValueError(f"window_sweep.log has {positions.size} steps, the bench takes {bench.POSITIONS}")
+    # window_check is printed last, so the sweep ran to its end
+    rest = plots.figures(sweep, ["window_rest", "window_check"], "window_sweep.log")["window_rest"]
+    return positions + bench.CENTRE_OFFSET, response - rest
 
 
 def main(folder, target):
     folder = Path(folder)
     log = (folder / "command.log").read_text()
-    printed = plots.figures(log, FIGURES)
-    positions, response, strobe = measured(folder)
+    printed = plots.figures(log, FIGURES, "command.log")
+    positions, response = measured(folder)
 
     # Refit the same points and hold the result to the printed figures, so the
     # plot shows the fit that the row was judged on.
@@ -71,7 +67,7 @@ def main(folder, target):
     axes.plot((smooth - crossing) * 1e9, window.gaussian(smooth, fit.amplitude, fit.centre, theory) * 1e3,
               "--", label=f"sqrt(t_f*tau0/2), sigma {theory * 1e9:.3f} ns")
     axes.axvline(0.0, color="0.6", linewidth=0.8)
-    axes.axvline((strobe - crossing) * 1e9, color="0.6", linewidth=0.8, linestyle=":", label="strobe")
+    axes.axvline(printed["strobe_after_crossing_ns"], color="0.6", linewidth=0.8, linestyle=":", label="strobe")
     axes.set_xlabel("test charge position after the zero crossing of G (ns)")
     axes.set_ylabel("CO-CON at the strobe (mV)")
     axes.set_title(f"Sensitivity window, tt, {netlist_title(log)}", fontsize=9)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import core_timing, spice, window  # noqa: E402
+from addquen import core_timing, plots, spice, window  # noqa: E402
 
 POSITIONS = 30
 TARGET = 5e-3
@@ -15,16 +15,11 @@ CENTRE_OFFSET = 3e-12
 CHECK_POSITION = 2.6e-9
 
 
-def responses(output, positions):
-    """Test-charge positions (s) and CO - CON at the strobe less its value at rest (V), and the check run's."""
-    names = ["window_rest", "window_check"] + [f"window_{kind}_{step}" for step in range(positions)
-                                               for kind in ("position", "response")]
-    figures = spice.parse_figures(output, names=set(names))
-    if missing := [name for name in names if name not in figures]:
-        raise spice.SpiceError(f"window sweep: no {', '.join(missing[:3])} in the output")
-    place = np.array([figures[f"window_position_{step}"] for step in range(positions)])
-    response = np.array([figures[f"window_response_{step}"] for step in range(positions)])
-    return place, response - figures["window_rest"], figures["window_check"] - figures["window_rest"]
+def responses(output):
+    """Test-charge positions (s), and CO - CON at the strobe less its value at rest (V) for them and the check."""
+    positions, response = plots.window_steps(output)
+    figures = spice.required(output, ["window_rest", "window_check"], "window sweep")
+    return positions, response - figures["window_rest"], figures["window_check"] - figures["window_rest"]
 
 
 def main():
@@ -53,7 +48,9 @@ def main():
                              first_position=first, final_position=final, positions=POSITIONS,
                              check_position=CHECK_POSITION, strobe_time=timing.strobe,
                              stop=max(timing.strobe, final) + 50e-12, test_charge=charge)
-    positions, response, check = responses(output, POSITIONS)
+    positions, response, check = responses(output)
+    if positions.size != POSITIONS:
+        raise ValueError(f"window sweep printed {positions.size} steps, expected {POSITIONS}")
 
     # same position as the timing run's growth charges, so a bent response shows up
     ratio = check / charge / timing.gain

@@ -144,8 +144,8 @@ def test_model_offset_moves_the_threshold(tmp_path, offset):
     values = dict(BASE, A_PRE=0.1, OFFSET=offset)
     gain = parameters(A_PRE=0.1).gain_at_strobe()
     overdrive = 5e-3
-    output = model_sim.run_model([model_sim.MODEL, model_sim.DELAY_BENCH], "addquen_delay_tb", values,
-                                 tmp_path, "offset", [f"+overdrive={overdrive:.9e}", "+cycles=8"])
+    output = model_sim.simulate("addquen_delay_tb", [model_sim.MODEL, model_sim.DELAY_BENCH], tmp_path, "offset",
+                                values, [f"+overdrive={overdrive:.9e}", "+cycles=8"])
     rise, fall = model_sim.edge_delays(output, 8)
     for delay, held in ((rise, overdrive - offset), (fall, overdrive + offset)):
         assert gain * held < 0.1

@@ -30,84 +30,69 @@ def test_figures_missing_or_twice():
         plots.figures("", ["sigma_fit_ns"])
 
 
-# parameters of a header
+# steps of a window sweep's log
 
-HEADER = """* tt
-.param MC_MM_SWITCH=0
-.temp 27
-.param vdd=1.8
+SWEEP_LOG = """No. of Data Rows : 801
+window_rest         =  9.861049e-05
+window_position_0 = 1.3660093500e-09
+Reset re-loads circuit * addquen sensitivity window
+window_response_0   =  3.163786e-04
+window_position_1 = 1.4525808745e-09
+window_response_1   =  3.768289e-04
+window_position_2 = 1.5391523990e-09
+window_response_2   = -4.537652e-04
+window_check        =  5.061230e-03
 """
 
 
-def test_deck_parameter_known_answer():
-    assert plots.deck_parameter(HEADER, "vdd") == 1.8
-    assert plots.deck_parameter(HEADER, "mc_mm_switch") == 0.0
+def test_window_steps_known_answer():
+    positions, responses = plots.window_steps(SWEEP_LOG)
+    assert positions == pytest.approx([1.3660093500e-09, 1.4525808745e-09, 1.5391523990e-09], rel=1e-9)
+    assert responses == pytest.approx([3.163786e-04, 3.768289e-04, -4.537652e-04], rel=1e-9)
 
 
 @pytest.mark.parametrize("text", [
-    "* tt\n.temp 27\n",
-    HEADER + ".param vdd=1.6\n",
-    "* tt\n.param vdd={supply}\n",
-    "* tt\n.param vdd=1.8v\n",
+    SWEEP_LOG.replace("window_response_1   =  3.768289e-04\n", ""),
+    SWEEP_LOG + "window_position_2 = 1.6e-09\n",
+    SWEEP_LOG.replace("-4.537652e-04", "failed"),
+    SWEEP_LOG.replace("1.4525808745e-09", "1.4525808745n"),
 ])
-def test_deck_parameter_garbled(text):
+def test_window_steps_garbled_value(text):
     with pytest.raises(ValueError):
-        plots.deck_parameter(text, "vdd")
+        plots.window_steps(text)
 
 
-# window sweep deck
-
-SWEEP = """.control
-save v(co) v(con)
-tran 1p 3.5e-09 0 5p
-wrdata sweep_rest.txt v(co) v(con)
-alterparam charge=2.807e-17
-alterparam position=8.3524e-10
-reset
-tran 1p 3.5e-09 0 5p
-wrdata sweep_0.txt v(co) v(con)
-alterparam position=9.4141e-10
-reset
-tran 1p 3.5e-09 0 5p
-wrdata sweep_1.txt v(co) v(con)
-alterparam position=1.0476e-09
-reset
-tran 1p 3.5e-09 0 5p
-wrdata sweep_2.txt v(co) v(con)
-alterparam position=2.6e-09
-reset
-tran 1p 3.5e-09 0 5p
-wrdata sweep_check.txt v(co) v(con)
-.endc
-"""
+def test_window_steps_leave_out_rest_and_check():
+    positions, responses = plots.window_steps(SWEEP_LOG)
+    assert positions.size == responses.size == 3
+    assert 9.861049e-05 not in responses and 5.061230e-03 not in responses
 
 
-def test_sweep_positions_known_answer():
-    positions = plots.sweep_positions(SWEEP)
-    assert positions == {"0": 8.3524e-10, "1": 9.4141e-10, "2": 1.0476e-09, "check": 2.6e-09}
-    assert plots.numbered(positions) == pytest.approx([8.3524e-10, 9.4141e-10, 1.0476e-09])
-
-
-def test_numbered_takes_number_order():
-    positions = {str(number): number * 1e-10 for number in range(12)}
-    assert plots.numbered(positions) == pytest.approx(np.arange(12) * 1e-10)
+def test_window_steps_take_number_order():
+    # printed in the order of the labels as text, with step 10 before step 2
+    text = "".join(f"window_position_{step} = {step * 1e-10:.4e}\nwindow_response_{step} = {step * 1e-4:.4e}\n"
+                   for step in sorted(range(12), key=str))
+    positions, responses = plots.window_steps(text)
+    assert positions == pytest.approx(np.arange(12) * 1e-10)
+    assert responses == pytest.approx(np.arange(12) * 1e-4)
 
 
 @pytest.mark.parametrize("text", [
-    SWEEP.replace("alterparam position=8.3524e-10", "alterparam position=0.835n"),
-    SWEEP.replace("alterparam position=8.3524e-10\n", ""),
-    SWEEP.replace("sweep_1.txt", "sweep_0.txt"),
+    SWEEP_LOG.replace("window_position_0 = 1.3660093500e-09", "window_position_0 = 1.366n"),
+    SWEEP_LOG.replace("window_position_0 = 1.3660093500e-09\n", ""),
+    SWEEP_LOG.replace("window_response_1", "window_response_0"),
 ])
-def test_sweep_positions_garbled(text):
+def test_window_steps_garbled(text):
     with pytest.raises(ValueError):
-        plots.sweep_positions(text)
+        plots.window_steps(text)
 
 
-def test_numbered_gap_or_empty():
+def test_window_steps_gap_or_empty():
     with pytest.raises(ValueError):
-        plots.numbered({"0": 1e-9, "2": 2e-9})
+        plots.window_steps(SWEEP_LOG.replace("window_position_1 = 1.4525808745e-09\n", "")
+                           .replace("window_response_1   =  3.768289e-04\n", ""))
     with pytest.raises(ValueError):
-        plots.numbered({"check": 2.6e-9})
+        plots.window_steps("window_rest = 9.861049e-05\nwindow_check = 5.061230e-03\n")
 
 
 # offsets of mismatch samples
