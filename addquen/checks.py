@@ -1,5 +1,7 @@
 """Input checks shared by the measurements."""
 
+import math
+
 import numpy as np
 
 
@@ -26,3 +28,24 @@ def increasing(name, array):
     if np.any(np.diff(array) <= 0):
         raise ValueError(f"{name}: must be strictly increasing (unsorted or duplicate points)")
     return array
+
+
+def curve(x_name, x, y_name, y, minimum=2):
+    """A pair whose first series is strictly increasing."""
+    x, y = pair(x_name, x, y_name, y, minimum)
+    return increasing(x_name, x), y
+
+
+def positive(name, value):
+    if not (value > 0 and math.isfinite(value)):
+        raise ValueError(f"{name} must be positive and finite, got {value}")
+    return value
+
+
+def crossings(time, signal, level, rising=True, after=-math.inf):
+    """Times the signal passes the level in one direction, interpolated, in sample steps from `after` on."""
+    time, signal = curve("time", time, "signal", signal)
+    before, next_ = signal[:-1] - level, signal[1:] - level
+    passing = (before < 0) & (next_ >= 0) if rising else (before > 0) & (next_ <= 0)
+    i = np.nonzero(passing & (time[:-1] >= after))[0]
+    return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])

@@ -2,7 +2,7 @@
 
 import math
 import os
-from dataclasses import dataclass
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -28,46 +28,19 @@ BALANCE_LIMIT = 0.01
 IMAGINARY_LIMIT = 0.01
 
 
-@dataclass
-class Timing:
-    edge: float
-    strobe: float
-    r_load: float
-    t_f: float
-    crossing: float
-    tau0: float
-    gain: float
-    tau0_growth: float
-    g_growth_over_g0: float
-    growth_time: float
-    swing: float
-
-
-@dataclass
-class Sweep:
-    tailg: np.ndarray
-    gate_source: np.ndarray
-    conductance: np.ndarray
-
-
-def positive(name, value):
-    if not (value > 0 and math.isfinite(value)):
-        raise ValueError(f"{name} must be positive and finite, got {value}")
+Timing = namedtuple("Timing", "edge strobe r_load t_f crossing tau0 gain tau0_growth g_growth_over_g0 "
+                               "growth_time swing")
+Sweep = namedtuple("Sweep", "tailg gate_source conductance")
 
 
 # waveform reading
 
 def crossing(time, signal, level, after=-math.inf, rising=True):
     """First time after `after` that the signal passes the level, interpolated."""
-    time, signal = checks.pair("time", time, "signal", signal)
-    checks.increasing("time", time)
-    before, next_ = signal[:-1] - level, signal[1:] - level
-    passing = (before < 0) & (next_ >= 0) if rising else (before > 0) & (next_ <= 0)
-    index = np.nonzero(passing & (time[:-1] >= after))[0]
-    if index.size == 0:
+    found = checks.crossings(time, signal, level, rising, after)
+    if found.size == 0:
         raise ValueError(f"signal does not {'rise' if rising else 'fall'} through {level:.3g} after {after:.3g} s")
-    i = index[0]
-    return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
+    return float(found[0])
 
 
 def load_resistance(voltage, current):
@@ -174,8 +147,7 @@ def run_sweep(levels, g0, schematic=()):
 
 def conductance_in_time(state, grid, conductance):
     """G along a waveform, from the sweep's G against the same state variable."""
-    grid, conductance = checks.pair("grid", grid, "conductance", conductance, minimum=3)
-    checks.increasing("grid", grid)
+    grid, conductance = checks.curve("grid", grid, "conductance", conductance, minimum=3)
     state = checks.series("state", state, minimum=1)
     if np.min(state) < grid[0] or np.max(state) > grid[-1]:
         raise ValueError(f"waveform spans {np.min(state):.4g} to {np.max(state):.4g} V, "
@@ -185,8 +157,7 @@ def conductance_in_time(state, grid, conductance):
 
 def ramp_timing(time, state, grid, conductance, g0, start, stop):
     """t_f and the zero crossing of G between start and stop."""
-    time, state = checks.pair("time", time, "state", state, minimum=3)
-    checks.increasing("time", time)
+    time, state = checks.curve("time", time, "state", state, minimum=3)
     near = (time >= start) & (time <= stop)
     if np.count_nonzero(near) < 3:
         raise ValueError(f"fewer than 3 samples from {start:.3g} to {stop:.3g} s")
@@ -199,9 +170,8 @@ def growth_time(time, state, grid, conductance, g0, start, stop):
     It is the time at G = -g0 in which the core would grow as much as it does
     over the span.
     """
-    time, state = checks.pair("time", time, "state", state, minimum=3)
-    checks.increasing("time", time)
-    positive("g0", g0)
+    time, state = checks.curve("time", time, "state", state, minimum=3)
+    checks.positive("g0", g0)
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"span {start:.4g} to {stop:.4g} s is empty or outside the waveform")
     moments = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
@@ -216,8 +186,7 @@ def conductance_at(time, tailg, grid_tailg, grid_conductance, at, flat=FLAT_TAIL
     the pair's source lags a fast ramp, so the local slope of TAILG must be
     under `flat` times its largest slope.
     """
-    time, tailg = checks.pair("time", time, "tailg", tailg, minimum=3)
-    checks.increasing("time", time)
+    time, tailg = checks.curve("time", time, "tailg", tailg, minimum=3)
     if not time[0] <= at <= time[-1]:
         raise ValueError(f"{at:.4g} s is outside the waveform")
     slope = np.gradient(tailg, time)
@@ -231,8 +200,7 @@ def conductance_at(time, tailg, grid_tailg, grid_conductance, at, flat=FLAT_TAIL
 
 def growth_tau0(time, response, start, low=GROWTH_LOW, high=GROWTH_HIGH):
     """tau0 from the growth of the response between low and high, after start."""
-    time, response = checks.pair("time", time, "response", response, minimum=3)
-    checks.increasing("time", time)
+    time, response = checks.curve("time", time, "response", response, minimum=3)
     later = time >= start
     if np.count_nonzero(later) < 3:
         raise ValueError(f"fewer than 3 samples after {start:.3g} s")
@@ -257,8 +225,8 @@ def referred_tau0(tau0_growth, g_growth, g0):
     t_f is taken against g0 = 1/R, so tau0 must be too: their product is then
     2C over the slope of G at the crossing, whichever G the growth was fitted at.
     """
-    positive("tau0_growth", tau0_growth)
-    positive("g0", g0)
+    checks.positive("tau0_growth", tau0_growth)
+    checks.positive("g0", g0)
     if not (math.isfinite(g_growth) and g_growth < 0):
         raise ValueError(f"G where the growth was fitted is {g_growth:.3g} S: the core was not regenerating")
     return tau0_growth * abs(g_growth) / g0

@@ -6,33 +6,14 @@ from addquen import checks
 
 DECISIONS = 64
 COUNT_BITS = 7
+FRAME_BITS = COUNT_BITS + 1
+FRAME_CLOCKS = DECISIONS + FRAME_BITS
 FINEST_STEP_MV = 0.5
 
 
-def crossings(inputs_mv, counts, level):
-    """Inputs where the piecewise-linear count curve meets the level."""
-    found = []
-    for i in range(len(inputs_mv) - 1):
-        low, high = counts[i] - level, counts[i + 1] - level
-        if low == 0:
-            found.append(inputs_mv[i])
-        elif low * high < 0:
-            fraction = low / (low - high)
-            found.append(inputs_mv[i] + fraction * (inputs_mv[i + 1] - inputs_mv[i]))
-    if counts[-1] == level:
-        found.append(inputs_mv[-1])
-    return found
-
-
 def offset_from_counts(inputs_mv, counts, decisions=DECISIONS):
-    """Input (mV) where the count of ones crosses half the decisions.
-
-    Noise can make the curve cross more than once, so we take the mean of the
-    first and the last crossing, each by linear interpolation between the two
-    sweep points around it. The count must rise with the input (INP - INN).
-    """
-    inputs_mv, counts = checks.pair("inputs_mv", inputs_mv, "counts", counts)
-    checks.increasing("inputs_mv", inputs_mv)
+    """Input (mV) where the count of ones, rising with INP - INN, crosses half the decisions."""
+    inputs_mv, counts = checks.curve("inputs_mv", inputs_mv, "counts", counts)
     steps = np.diff(inputs_mv)
     if np.max(steps) > FINEST_STEP_MV * (1 + 1e-9):
         raise ValueError(f"sweep step {np.max(steps):.3g} mV is coarser than {FINEST_STEP_MV} mV")
@@ -49,34 +30,32 @@ def offset_from_counts(inputs_mv, counts, decisions=DECISIONS):
     if away[0] > half:
         raise ValueError("count falls as the input rises: sign of the sweep is swapped")
 
-    found = crossings(inputs_mv, counts, half)
-    return float(0.5 * (found[0] + found[-1]))
+    # Noise can make the curve cross more than once, so we take the mean of the
+    # first and the last crossing: a sweep point on half, or interpolated between two.
+    low, high = counts[:-1] - half, counts[1:] - half
+    i = np.nonzero(low * high < 0)[0]
+    found = np.concatenate([inputs_mv[counts == half], inputs_mv[i] + low[i] / (low[i] - high[i]) * steps[i]])
+    return float(0.5 * (found.min() + found.max()))
 
 
-def parse_frames(bits, period=COUNT_BITS + 1, start=0):
-    """Counts from SDO sampled once per clock: a start bit, then 7 bits MSB first.
-
-    Frames begin at `start` and every `period` bits after it. Every frame that
-    begins inside the record must be complete.
-    """
+def parse_frames(bits, period=FRAME_BITS, start=0):
+    """Counts from SDO sampled once per clock, each frame a start bit and 7 bits MSB first."""
     bits = list(bits)
     if any(bit not in (0, 1) for bit in bits):
         raise ValueError("bits must be 0 or 1")
-    if period < COUNT_BITS + 1:
-        raise ValueError(f"frame period {period} is shorter than a frame ({COUNT_BITS + 1} bits)")
+    if period < FRAME_BITS:
+        raise ValueError(f"frame period {period} is shorter than a frame ({FRAME_BITS} bits)")
     if not 0 <= start < max(len(bits), 1):
         raise ValueError(f"start {start} is outside the record of {len(bits)} bits")
 
     counts = []
     for begin in range(start, len(bits), period):
-        frame = bits[begin:begin + COUNT_BITS + 1]
-        if len(frame) < COUNT_BITS + 1:
+        frame = bits[begin:begin + FRAME_BITS]
+        if len(frame) < FRAME_BITS:
             raise ValueError(f"frame at bit {begin} is cut short ({len(frame)} bits)")
         if frame[0] != 1:
             raise ValueError(f"frame at bit {begin} has no start bit")
-        value = 0
-        for bit in frame[1:]:
-            value = 2 * value + int(bit)
+        value = int("".join(str(int(bit)) for bit in frame[1:]), 2)
         if value > DECISIONS:
             raise ValueError(f"frame at bit {begin} reads {value}, more than {DECISIONS}")
         counts.append(value)

@@ -1,41 +1,27 @@
-"""Delay against overdrive for the model, and the model's delay error."""
+"""Delay against overdrive: the latch's on the analog top, its fit, and the model's error."""
 
 import math
-from dataclasses import dataclass
+from collections import namedtuple
 
 import numpy as np
 from scipy.optimize import minimize_scalar
 
 from addquen import checks, spice
 
-
-@dataclass
-class DelayFit:
-    t_sat: float
-    tau_l: float
-    v_knee: float
-
-
-def delay_model(overdrive, t_sat, tau_l, v_knee):
-    overdrive = np.asarray(overdrive, dtype=float)
-    return t_sat + tau_l * np.maximum(0.0, np.log(v_knee / overdrive))
+LATCH_DECK = "benches/latch_delay.sp"
+DelayFit = namedtuple("DelayFit", "t_sat tau_l v_knee")
 
 
 def linear_part(log_overdrive, delay, log_knee):
     """Least-squares t_sat and tau_L for a fixed knee, with the squared error."""
     regeneration = np.maximum(0.0, log_knee - log_overdrive)
     design = np.column_stack([np.ones_like(regeneration), regeneration])
-    solution, _, _, _ = np.linalg.lstsq(design, delay, rcond=None)
-    error = float(np.sum((design @ solution - delay) ** 2))
-    return solution, error
+    solution = np.linalg.lstsq(design, delay, rcond=None)[0]
+    return solution, float(np.sum((design @ solution - delay) ** 2))
 
 
 def fit_delay(overdrive, delay):
-    """Fit delay = t_sat + tau_L max(0, ln(v_knee/v)) to (V, s) points.
-
-    For a fixed knee the model is linear in t_sat and tau_L, so we scan the knee
-    over the sweep, refine the best one, and solve the rest by least squares.
-    """
+    """Fit delay = t_sat + tau_L max(0, ln(v_knee/v)) to (V, s) points."""
     overdrive, delay = checks.pair("overdrive", overdrive, "delay", delay, minimum=4)
     if np.any(overdrive <= 0):
         raise ValueError("overdrive must be positive (pass |v|)")
@@ -47,14 +33,14 @@ def fit_delay(overdrive, delay):
         raise ValueError("need at least 3 distinct overdrives")
     log_overdrive = np.log(overdrive)
 
-    # coarse scan, then refine between the neighbours of the best knee
+    # For a fixed knee the model is linear in t_sat and tau_L, so we scan the knee
+    # over the sweep, refine it between the neighbours of the best, and solve the rest.
     grid = np.linspace(log_overdrive[0], log_overdrive[-1], 801)
     errors = [linear_part(log_overdrive, delay, knee)[1] for knee in grid]
     best = int(np.argmin(errors))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-    result = minimize_scalar(
-        lambda knee: linear_part(log_overdrive, delay, knee)[1],
-        bounds=(low, high), method="bounded", options={"xatol": 1e-9})
+    result = minimize_scalar(lambda knee: linear_part(log_overdrive, delay, knee)[1],
+                             bounds=(grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]),
+                             method="bounded", options={"xatol": 1e-9})
     log_knee = float(result.x) if result.fun <= errors[best] else float(grid[best])
     (t_sat, tau_l), _ = linear_part(log_overdrive, delay, log_knee)
 
@@ -62,12 +48,11 @@ def fit_delay(overdrive, delay):
     below = np.count_nonzero(log_overdrive < log_knee)
     above = np.count_nonzero(log_overdrive > log_knee)
     if below < 2 or above < 1:
-        raise ValueError(
-            f"knee at {math.exp(log_knee):.3g} V leaves {below} points below and {above} above: "
-            "the sweep must show both the logarithmic and the saturated part")
+        raise ValueError(f"knee at {math.exp(log_knee):.3g} V leaves {below} points below and {above} above: "
+                         "the sweep must show both the logarithmic and the saturated part")
     if tau_l <= 0:
         raise ValueError(f"tau_L fitted as {tau_l:.3g} s: delay must grow as overdrive falls")
-    return DelayFit(t_sat=float(t_sat), tau_l=float(tau_l), v_knee=math.exp(log_knee))
+    return DelayFit(float(t_sat), float(tau_l), math.exp(log_knee))
 
 
 def delay_error_pct(model, transistor):
@@ -78,24 +63,29 @@ def delay_error_pct(model, transistor):
     return float(np.max(100.0 * np.abs(model - transistor) / transistor))
 
 
-def worst_delay(path, vdd, first=3, last=6):
-    """Worst clock-to-OUT delay (s) over rising edges first..last, OUT moving every edge."""
-    time, values = spice.read_wrdata(path)
-    if values.shape[1] != 2:
-        raise ValueError(f"{path.name}: expected v(clk) and v(out)")
-    clock, out = values.T
-    high = clock > vdd / 2
-    edges = np.nonzero(~high[:-1] & high[1:])[0]
-    if edges.size < last:
-        raise ValueError(f"{path.name}: {edges.size} clock edges, need {last}")
-    delays = []
-    for number in range(first, last + 1):
-        i = edges[number - 1]
-        edge = time[i] + (vdd / 2 - clock[i]) * (time[i + 1] - time[i]) / (clock[i + 1] - clock[i])
-        settled = out[np.searchsorted(time, edge)] > vdd / 2
-        after = np.nonzero((time > edge) & ((out > vdd / 2) != settled))[0]
-        if after.size == 0:
-            raise ValueError(f"{path.name}: OUT did not move after edge {number}")
-        j = after[0]
-        delays.append(time[j - 1] + (vdd / 2 - out[j - 1]) * (time[j] - time[j - 1]) / (out[j] - out[j - 1]) - edge)
-    return float(max(delays))
+def read_latch_delays(output):
+    """|CO - CON| at the strobe (V) and strobe-to-OUT delay (s) per level, each from its slower sign."""
+    head = spice.required(output, ["latch_levels", "latch_wrong"], LATCH_DECK)
+    count = head["latch_levels"]
+    if count < 1 or count != int(count):
+        raise ValueError(f"latch_levels = {count:g} is not a count of levels")
+    if head["latch_wrong"] != 0:
+        raise ValueError(f"latch_wrong = {head['latch_wrong']:g}: OUT went against the sign set at the strobe")
+
+    figures = spice.required(output, [f"latch_{edge}_{kind}_{k}" for k in range(int(count)) for edge in ("rise", "fall")
+                                      for kind in ("input_mv", "delay_ns")], LATCH_DECK)
+    inputs, delays = [], []
+    for k in range(int(count)):
+        rise_input, rise = figures[f"latch_rise_input_mv_{k}"], figures[f"latch_rise_delay_ns_{k}"]
+        fall_input, fall = figures[f"latch_fall_input_mv_{k}"], figures[f"latch_fall_delay_ns_{k}"]
+        if rise_input <= 0 or fall_input >= 0:
+            raise ValueError(f"level {k}: CO - CON at the strobe is {rise_input:g} mV and "
+                             f"{fall_input:g} mV, expected positive then negative")
+        inputs.append(rise_input if rise >= fall else -fall_input)
+        delays.append(max(rise, fall))
+    return 1e-3 * np.array(inputs), 1e-9 * np.array(delays)
+
+
+def fit_latch(name="latch", **parameters):
+    """t_L, tau_L and V_L fitted to the latch's delay against CO - CON at the strobe."""
+    return fit_delay(*read_latch_delays(spice.run_bench(LATCH_DECK, name, **parameters)))

@@ -1,13 +1,15 @@
-"""Parameters of the real-number model, each from a block simulation on the bench's netlist."""
+"""The real-number model: its parameters from block simulations on the bench's netlist, and its delay in Icarus."""
 
 import math
 import re
+from collections import namedtuple
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
-from addquen import checks, core_timing, fits, latch, noise, spice
+from addquen import checks, core_timing, fits, noise, spice
+from addquen.testmode_sim import MODEL, ROOT, simulate
 
 
 @dataclass
@@ -83,15 +85,8 @@ def read_parameters(path):
 
 # decks from the row benches
 
-@dataclass
-class DelayDeck:
-    """The delay row's deck on one netlist: worst delays (s), and CO - CON at the 2 mV strobes (V)."""
-    delay: float
-    delay_2mv: float
-    strobe_2mv_rise: float
-    strobe_2mv_fall: float
-
-
+# the delay row's worst delays (s), and CO - CON at the 2 mV strobes (V)
+DelayDeck = namedtuple("DelayDeck", "delay delay_2mv strobe_2mv_rise strobe_2mv_fall")
 DELAY_FIGURES = {"delay_ns": 1e-9, "delay_2mv_ns": 1e-9, "strobe_2mv_rise_mv": 1e-3, "strobe_2mv_fall_mv": 1e-3}
 
 
@@ -123,18 +118,14 @@ def gains(vcm, name="gains"):
     return figures["preamp_gain"], figures["core_gain"]
 
 
-@dataclass
-class Shared:
-    """The parameters that do not depend on the input common mode."""
-    timing: core_timing.Timing
-    latch: fits.DelayFit
-    noise: float
+# the parameters that do not depend on the input common mode
+Shared = namedtuple("Shared", "timing latch noise")
 
 
 def shared(name="model"):
     """Core timing, latch and noise, from block simulations on this netlist."""
     timing = core_timing.measure()
-    latch_fit = latch.latch(f"{name}_latch")
+    latch_fit = fits.fit_latch(f"{name}_latch")
     noise_rms = noise.simulate(timing, f"{name}_noise")["noise_mv"] * 1e-3
     return Shared(timing=timing, latch=latch_fit, noise=noise_rms)
 
@@ -169,3 +160,33 @@ def at_common_mode(base, vcm, seed, name="model", offset=None):
         T_START=timing.strobe - timing.edge - t_b, T_B=t_b,
         T_L=base.latch.t_sat, TAU_L=base.latch.tau_l, V_L=base.latch.v_knee,
         V_SWING=timing.swing, OFFSET=offset, NOISE=base.noise, SEED=int(seed))
+
+
+# the model's own delay
+
+DELAY_BENCH = ROOT / "tb" / "addquen_delay_tb.sv"
+SETTLE_CYCLES = 2
+
+
+def edge_delays(output, cycles):
+    """Worst rise and fall delays (s) from the delay bench's lines, after the first cycles settle."""
+    lines = [line.strip() for line in output.splitlines()
+             if line.strip() and not line.startswith(("VCD", "$finish")) and "$finish called" not in line]
+    if unparsed := [line for line in lines if not re.fullmatch(rf"(rise|fall) = \S+|cycles = {cycles}", line)]:
+        raise ValueError(f"unparsed line from the delay bench: {unparsed[0]!r}")
+    if f"cycles = {cycles}" not in lines:
+        raise ValueError("the delay bench did not run to its end")
+    delays = {edge: [float(line.split()[2]) for line in lines if line.startswith(edge)] for edge in ("rise", "fall")}
+    if len(delays["rise"]) + len(delays["fall"]) != cycles:
+        raise ValueError(f"OUT changed {len(delays['rise']) + len(delays['fall'])} times in {cycles} cycles")
+    rise, fall = (delays[edge][SETTLE_CYCLES // 2:] for edge in ("rise", "fall"))
+    if not rise or not fall:
+        raise ValueError("too few cycles to read both edges")
+    return max(rise), max(fall)
+
+
+def model_delay(parameters, overdrive, folder, name="model_delay", cycles=8):
+    """Worst of the model's rise and fall delays (s) at the given overdrive (V)."""
+    output = simulate("addquen_delay_tb", [MODEL, DELAY_BENCH], folder, name, parameters,
+                      [f"+overdrive={float(overdrive):.9e}", f"+cycles={int(cycles)}"])
+    return max(edge_delays(output, cycles))

@@ -50,11 +50,7 @@ def nominal_devices():
 # netlists
 
 def netlist_text(path, depth=0):
-    """A netlist's text with its .include lines replaced by the files they name.
-
-    signoff can hand a bench a netlist that only includes the extracted cells, so
-    the cells must be looked for in the included files too.
-    """
+    """A netlist's text with its .include lines replaced by the files they name, where signoff may put the cells."""
     path = Path(path)
     if depth > 8:
         raise ValueError(f"{path}: includes nested deeper than 8")
@@ -67,9 +63,8 @@ def netlist_text(path, depth=0):
 def block_includes(blocks, schematic=(), path=None):
     """Include lines for the blocks named in `schematic`, each from spice/.
 
-    Any other block missing from $SIGNOFF_NETLIST would hide an extraction
-    behind its schematic, so it is an error, and so is a block that the netlist
-    holds although the bench takes it from spice/.
+    Any other block missing from $SIGNOFF_NETLIST would hide an extraction behind its schematic, so it is an
+    error, and so is a block that the netlist holds although the bench takes it from spice/.
     """
     text = netlist_text(Path(path) if path else environment_path("SIGNOFF_NETLIST"))
     present = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
@@ -133,11 +128,8 @@ def include_path(text):
 def bench_deck(deck, name, schematic=(), **parameters):
     """Write NAME.sp in $SIGNOFF_DIR: a deck of benches/ on this bench's netlist.
 
-    The deck keeps its title and body. Its .include lines follow $SIGNOFF_HEADER,
-    $SIGNOFF_NETLIST and the blocks named in `schematic` (from spice/), with
-    their paths made absolute. A deck of the analog top needs every other block
-    from the netlist. Each parameter is set by a .param line after the deck's
-    own, which ngspice takes over them.
+    The deck's .include lines, made absolute, follow $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the blocks named in
+    `schematic`. Each parameter is set by a .param line after the deck's own, which ngspice takes over them.
     """
     source = ROOT / deck
     if not source.is_file():
@@ -198,11 +190,9 @@ def run(deck):
 # output
 
 def parse_figures(text, names=None):
-    """Map each `name = value` line of ngspice output to a float.
+    """Map each `name = value` line of ngspice output to a float, with only `names` read where given.
 
-    Trailing `at= ...` or `from= ... to= ...` fields are ignored. A name printed
-    twice raises, because a failed meas keeps its old value under the same name.
-    With names, only those are read, so a search may print its steps.
+    A name printed twice raises, because a failed meas keeps its old value under the same name.
     """
     figures = {}
     for line in text.splitlines():
@@ -224,12 +214,7 @@ def required(text, names, source):
 
 
 def read_wrdata(path, complex_data=False):
-    """Scale and values (one column per vector) from an ngspice wrdata file.
-
-    Handles both the default layout (scale repeated before every vector) and
-    `set wr_singlescale`, with or without `set wr_vecnames`. With complex_data,
-    each vector is a real and an imaginary column and comes back complex.
-    """
+    """Scale and values (a column per vector, complex with complex_data) from any layout of wrdata."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"no wrdata file at {path}")

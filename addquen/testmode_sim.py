@@ -8,14 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from addquen import checks
-from addquen.count import COUNT_BITS, DECISIONS, parse_frames
+from addquen.count import DECISIONS, FRAME_BITS, FRAME_CLOCKS, parse_frames
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "addquen_model.sv"
 LOGIC = ROOT / "rtl" / "addquen_testmode.sv"
 PARAMETERS_TOP = "addquen_sweep_parameters"
-FRAME_BITS = COUNT_BITS + 1
-FRAME_CLOCKS = DECISIONS + FRAME_BITS
 
 # Guards against a hang only. A sweep of 200 inputs takes half a second.
 RUN_TIMEOUT_S = 600

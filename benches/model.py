@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import fits, model_params, model_sim, spice  # noqa: E402
+from addquen import fits, model_params, spice  # noqa: E402
 
 OVERDRIVE = 5e-3
 OVERDRIVE_2MV = 2e-3
@@ -23,8 +23,8 @@ def main():
         tag = f"vcm0p{round(vcm * 10)}"
         parameters = model_params.at_common_mode(base, vcm, seed, f"model_{tag}")
         model_params.write_parameters(folder / f"model_parameters_{tag}.txt", parameters)
-        model = model_sim.model_delay(parameters.as_dict(), OVERDRIVE, folder, f"model_delay_{tag}")
-        model_2mv = model_sim.model_delay(parameters.as_dict(), OVERDRIVE_2MV, folder,
+        model = model_params.model_delay(parameters.as_dict(), OVERDRIVE, folder, f"model_delay_{tag}")
+        model_2mv = model_params.model_delay(parameters.as_dict(), OVERDRIVE_2MV, folder,
                                           f"model_delay_2mv_{tag}")
         transistor = model_params.transistor_decisions(vcm, f"transistor_delay_{tag}")
         errors.append(fits.delay_error_pct([model], [transistor.delay]))

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import fits, model_params, model_sim, spice  # noqa: E402
+from addquen import model_params, spice  # noqa: E402
 
 VCM = 0.3
 
@@ -27,7 +27,6 @@ def read_overdrives(output):
 
 def main():
     print(spice.netlist_line())
-    vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     base = model_params.shared("overdrive")
     parameters = model_params.at_common_mode(base, VCM, 1, "overdrive")
@@ -39,13 +38,17 @@ def main():
 
     output = spice.run_bench("benches/overdrive.sp", "overdrive", vcm=VCM)
 
+    overdrives = read_overdrives(output)
+    names = [f"transistor_delay_ns_{index}" for index in range(len(overdrives))]
+    transistor = spice.required(output, names, "benches/overdrive.sp")
+
     rows = []
-    for index, overdrive in enumerate(read_overdrives(output)):
-        transistor = fits.worst_delay(folder / f"overdrive_{index}.txt", vdd)
-        model = model_sim.model_delay(quiet, overdrive, folder, f"overdrive_model_{index}")
-        rows.append((overdrive * 1e3, transistor * 1e9, model * 1e9))
+    for index, overdrive in enumerate(overdrives):
+        transistor_ns = transistor[f"transistor_delay_ns_{index}"]
+        model = model_params.model_delay(quiet, overdrive, folder, f"overdrive_model_{index}")
+        rows.append((overdrive * 1e3, transistor_ns, model * 1e9))
         label = f"{overdrive * 1e3:g}".replace(".", "p")
-        spice.figure(f"transistor_delay_ns_{label}mv", transistor * 1e9)
+        spice.figure(f"transistor_delay_ns_{label}mv", transistor_ns)
         spice.figure(f"model_delay_ns_{label}mv", model * 1e9)
     np.savetxt(folder / "overdrive.csv", np.array(rows), fmt="%.6g", delimiter=",",
                header="overdrive_mv,transistor_ns,model_ns", comments="")

@@ -11,7 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import plots, spice, window  # noqa: E402
+from addquen import spice, window  # noqa: E402
+from benches import plots  # noqa: E402
 
 
 def main(spec, place, count, target):

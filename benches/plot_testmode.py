@@ -11,7 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import count, model_params, plots  # noqa: E402
+from addquen import count, model_params  # noqa: E402
+from benches import plots  # noqa: E402
 
 
 def main(run, target):

@@ -12,10 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import plots, spice, window  # noqa: E402
-
-# the window bench itself, found in this script's folder, for its sweep's size and offset
-import window as bench  # noqa: E402
+from addquen import spice, window  # noqa: E402
+from benches import plots  # noqa: E402
+from benches import window as bench  # noqa: E402
 
 FIGURES = ("sigma_fit_ns", "sigma_theory_ns", "centre_after_crossing_ns", "strobe_after_crossing_ns",
            "peak_response_mv")
@@ -33,13 +32,10 @@ def netlist_title(log):
 
 def measured(folder):
     """Test-charge positions and the core's response at the strobe less its value at rest, as the bench took them."""
-    sweep = (folder / "window_sweep.log").read_text()
-    positions, response = plots.window_steps(sweep)
+    positions, response, _ = bench.responses((folder / "window_sweep.log").read_text())
     if positions.size != bench.POSITIONS:
         raise ValueError(f"window_sweep.log has {positions.size} steps, the bench takes {bench.POSITIONS}")
-    # window_check is printed last, so the sweep ran to its end
-    rest = plots.figures(sweep, ["window_rest", "window_check"], "window_sweep.log")["window_rest"]
-    return positions + bench.CENTRE_OFFSET, response - rest
+    return positions + bench.CENTRE_OFFSET, response
 
 
 def main(folder, target):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import model_params, spice, testmode_sim, testmode_trace  # noqa: E402
+from addquen import checks, model_params, spice, testmode_sim, testmode_trace  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMESCALE = ROOT / "tb" / "addquen_cosim_timescale.sv"
@@ -51,7 +51,7 @@ def main():
     spice.figure("testmode_offset_mv", read_offset * 1e3)
     spice.figure("error_mv", abs(read_offset - offset) * 1e3)
     spice.figure("resolution_mv", testmode_trace.resolution(reading) * 1e3)
-    rising = testmode_trace.crossings(time, clock, vdd / 2)
+    rising = checks.crossings(time, clock, vdd / 2)
     spice.figure("dither_mv", np.std(np.interp(rising, time, dither)) * 1e3)
     spice.figure("frames", len(reading.frames))
     spice.figure("decisions_checked", reading.decisions_checked)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from addquen import core_timing, plots, spice, window  # noqa: E402
+from addquen import core_timing, spice, window  # noqa: E402
 
 POSITIONS = 30
 TARGET = 5e-3
@@ -17,7 +17,7 @@ CHECK_POSITION = 2.6e-9
 
 def responses(output):
     """Test-charge positions (s), and CO - CON at the strobe less its value at rest (V) for them and the check."""
-    positions, response = plots.window_steps(output)
+    positions, response = window.window_steps(output)
     figures = spice.required(output, ["window_rest", "window_check"], "window sweep")
     return positions, response - figures["window_rest"], figures["window_check"] - figures["window_rest"]
 

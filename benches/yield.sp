@@ -2,21 +2,73 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/addquen.spice
 .include benches/drive.inc
-.param vcm=0.3
+.param vcm=0.3 od=25m
 
-VSP SP 0 PWL(0 {vcm+0.0125} 12.5n {vcm+0.0125} 12.6n {vcm-0.0125})
-VSN SN 0 PWL(0 {vcm-0.0125} 12.5n {vcm-0.0125} 12.6n {vcm+0.0125})
+VSP SP 0 PWL(0 {vcm+od/2} 12.5n {vcm+od/2} 12.6n {vcm-od/2})
+VSN SN 0 PWL(0 {vcm-od/2} 12.5n {vcm-od/2} 12.6n {vcm+od/2})
 
 * The core's differential 1 ns into the second decision differs from sample
 * to sample, so the run shows that the samples differ.
 .control
-save v(clk) v(out) v(sp) v(sn) v(xdut.co) v(xdut.con)
+save v(vdd) v(clk) v(out) v(sp) v(sn) v(xdut.co) v(xdut.con)
 tran 10p 34n 0 20p
 let input = v(sp) - v(sn)
-wrdata decisions.txt v(clk) v(out) input
 let core = v(xdut.co) - v(xdut.con)
 meas tran core_second find core at=23n
 let core_mv = 1000 * core_second
 print core_mv
+
+* rising clock edges
+let rail = v(vdd)[0]
+let half = rail / 2
+let npoints = length(time)
+let stop = time[npoints-1]
+let clock = v(clk)
+let rising = (clock[1,npoints-1] ge half) * (clock[0,npoints-2] lt half)
+let edges = floor(mean(rising) * (npoints - 1) + 0.5)
+
+* OUT 9 ns after each edge, within 20% of the rail that the input calls for
+* A measure that fails keeps the zero set before it, so that edge counts
+* as unmeasured.
+let decisions = 0
+let wrong_decisions = 0
+let zero_inputs = 0
+let unmeasured = 0
+let k = 1
+while k le edges
+  let edge_$&k = 0
+  meas tran edge_$&k when v(clk)=$&half rise=$&k
+  let edge = edge_$&k
+  let unmeasured = unmeasured + (edge le 0)
+  let sample = edge + 9e-9
+  if sample le stop
+    meas tran input_$&k find input at=$&edge
+    meas tran out_$&k find v(out) at=$&sample
+    let sign = input_$&k
+    let level = out_$&k
+    let right = (sign gt 0) * (level gt 0.8 * rail) + (sign lt 0) * (level lt 0.2 * rail)
+    let decisions = decisions + 1
+    let wrong_decisions = wrong_decisions + (right eq 0)
+    let zero_inputs = zero_inputs + (sign eq 0)
+  end
+  let k = k + 1
+end
+
+* A short transient, or an input of exactly zero at an edge, prints no figure.
+if stop lt 33.9e-9
+  echo "error: transient stopped early"
+end
+if decisions eq 0
+  echo "error: no rising clock edge with OUT read 9 ns after it"
+end
+if zero_inputs gt 0
+  echo "error: an input of exactly zero at a clock edge has no right decision"
+end
+if unmeasured gt 0
+  echo "error: a clock edge was counted but not measured"
+end
+if (stop ge 33.9e-9) * (decisions gt 0) * (zero_inputs eq 0) * (unmeasured eq 0)
+  print wrong_decisions decisions
+end
 .endc
 .end

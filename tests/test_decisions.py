@@ -1,83 +1,111 @@
-import numpy as np
+import shutil
+
 import pytest
 
-from addquen.decisions import rising_edges, wrong_decisions
+from addquen import spice
 
-VDD = 1.8
-PERIOD = 20e-9
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIGURES = ("wrong_decisions", "decisions")
 
-
-def waveforms(inputs, outputs, delay=1.5e-9):
-    """A 50 MHz clock rising at 2 ns + k*20 ns, inputs that change at each falling
-    edge, and OUT that follows the given levels `delay` after each rising edge."""
-    time = np.arange(0, 2e-9 + PERIOD * len(inputs), 10e-12)
-    phase = (time - 2e-9) % PERIOD
-    clock = np.where((time >= 2e-9) & (phase < PERIOD / 2), VDD, 0.0)
-    cycle = np.clip(np.floor((time + 8e-9) / PERIOD).astype(int), 0, len(inputs) - 1)
-    differential = np.asarray(inputs, dtype=float)[cycle]
-    decided = np.floor((time - 2e-9 - delay) / PERIOD).astype(int)
-    out = np.where(decided >= 0, VDD * np.asarray(outputs, dtype=float)[np.clip(decided, 0, None)], 0.0)
-    return time, clock, out, differential
+# The stand-in OUT crosses half the supply 2 ns after the edge that decides.
+# The function deck decides 66 edges: +5, -5, +25, -25, +300, -300, +5, -25,
+# +25, -5, 50 times +300, then -5, +5, -300, +5, -5 and +25 mV.
+INVERTED = ("V = v(LATE)", "V = v(VDD) - v(LATE)")
 
 
-def test_edges_are_rising_ones():
-    time, clock, _, _ = waveforms([1, -1, 1], [1, 0, 1])
-    edges = rising_edges(time, clock, VDD / 2)
-    assert edges == pytest.approx([2e-9, 22e-9, 42e-9], abs=20e-12)
+@pytest.fixture
+def decide(tmp_path, monkeypatch, cases):
+    """Run a deck on tests/cases/decision_standin.spice, changed by (old, new) pairs, and read its figures."""
+    kit = tmp_path / "kit"
+    (kit / KIT_CELLS).parent.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "blocks.spice"))
+
+    def run(deck, *changes, kit_changes=(), **parameters):
+        for source, target, edits in (("decision_standin.spice", tmp_path / "blocks.spice", changes),
+                                      ("kit_standin.spice", kit / KIT_CELLS, kit_changes)):
+            text = (cases / source).read_text()
+            for old, new in edits:
+                assert old in text
+                text = text.replace(old, new)
+            target.write_text(text)
+        output = spice.run_bench(deck, "decisions", **parameters)
+        figures = spice.required(output, FIGURES, deck)
+        return figures["wrong_decisions"], figures["decisions"]
+
+    return run
 
 
-def test_all_right():
-    inputs = [5e-3, -5e-3, 25e-3, -25e-3, 0.3, -0.3]
-    outputs = [1, 0, 1, 0, 1, 0]
-    assert wrong_decisions(*waveforms(inputs, outputs), VDD, sample_after=9e-9) == (0, 6)
+def fails(decide, tmp_path, deck, *changes, **options):
+    """The run raises and prints neither figure."""
+    with pytest.raises(spice.SpiceError):
+        decide(deck, *changes, **options)
+    return not spice.parse_figures((tmp_path / "decisions.log").read_text(), names=set(FIGURES))
 
 
-def test_one_wrong_counted_once():
-    inputs = [5e-3, -5e-3, 25e-3, -25e-3, 0.3, -0.3, 5e-3]
-    outputs = [1, 0, 1, 1, 1, 0, 1]
-    assert wrong_decisions(*waveforms(inputs, outputs), VDD)[0] == 1
+# function deck
+
+def test_right_decisions_of_every_rising_edge(decide):
+    assert decide("benches/function.sp") == (0, 66)
 
 
-def test_inverted_output_all_wrong():
-    inputs = [5e-3, -5e-3, 5e-3, -5e-3, 5e-3]
-    outputs = [0, 1, 0, 1, 0]
-    assert wrong_decisions(*waveforms(inputs, outputs), VDD) == (5, 5)
+def test_inverted_output_all_wrong(decide):
+    assert decide("benches/function.sp", INVERTED) == (66, 66)
 
 
-def test_sampled_after_rising_not_falling_edge():
-    # OUT changes at the falling edge; read after the rising edge it is one cycle late
-    inputs = [5e-3, -5e-3, 5e-3, -5e-3, 5e-3]
-    outputs = [1, 0, 1, 0, 1]
-    wrong, decided = wrong_decisions(*waveforms(inputs, outputs, delay=11e-9), VDD)
-    assert wrong == decided == 5
+@pytest.mark.parametrize("offset, wrong", [("- 0.03", 7), ("+ 0.03", 6)])
+def test_offset_misses_the_small_inputs_of_one_sign(decide, offset, wrong):
+    # +30 mV misses four edges at +5 mV and three at +25, -30 mV four at -5 and two at -25
+    change = ("v(INP) - v(INN)", f"v(INP) - v(INN) {offset}")
+    assert decide("benches/function.sp", change) == (wrong, 66)
 
 
-def test_undecided_level_is_wrong():
-    time, clock, out, differential = waveforms([5e-3, -5e-3, 5e-3], [1, 0, 1])
-    out = np.full_like(out, VDD / 2)
-    assert wrong_decisions(time, clock, out, differential, VDD)[0] == 3
+@pytest.mark.parametrize("line, wrong", [("TD=18.4n", 0), ("TD=18.6n", 16)])
+def test_out_read_9ns_after_the_rising_edge(decide, line, wrong):
+    # OUT settles 8.9 or 9.1 ns after its edge. Read too early, or after the
+    # falling edge, the 16 edges whose input changed sign go wrong.
+    assert decide("benches/function.sp", ("TD=11.5n", line)) == (wrong, 66)
 
 
-def test_no_edges_fails():
-    time = np.linspace(0, 10e-9, 100)
-    with pytest.raises(ValueError, match="no rising clock edge"):
-        wrong_decisions(time, np.zeros_like(time), np.zeros_like(time), np.ones_like(time), VDD)
+@pytest.mark.parametrize("level, wrong", [("0.19 * v(VDD) + 0.62 * v(LATE)", 0),
+                                          ("0.21 * v(VDD) + 0.58 * v(LATE)", 66)])
+def test_out_must_come_within_20_percent_of_a_rail(decide, level, wrong):
+    assert decide("benches/function.sp", ("V = v(LATE)", f"V = {level}")) == (wrong, 66)
 
 
-def test_zero_input_fails():
-    time, clock, out, differential = waveforms([5e-3, 0.0, 5e-3], [1, 0, 1])
-    with pytest.raises(ValueError, match="zero"):
-        wrong_decisions(time, clock, out, differential, VDD)
+def test_out_left_undriven_misses_every_high_decision(decide):
+    assert decide("benches/function.sp", ("BOUT OUT VSS", "BOUT SPARE VSS")) == (58, 66)
 
 
-@pytest.mark.parametrize("damage", ["short", "nan", "unsorted"])
-def test_garbled_waveform_fails(damage):
-    time, clock, out, differential = waveforms([5e-3, -5e-3, 5e-3], [1, 0, 1])
-    if damage == "short":
-        out = out[:-5]
-    elif damage == "nan":
-        out[100] = np.nan
-    else:
-        time = time[::-1].copy()
-    with pytest.raises(ValueError):
-        wrong_decisions(time, clock, out, differential, VDD)
+def test_zero_input_prints_no_figure(decide, tmp_path):
+    assert fails(decide, tmp_path, "benches/function.sp", small=0)
+
+
+def test_clock_without_edges_prints_no_figure(decide, tmp_path):
+    assert fails(decide, tmp_path, "benches/function.sp",
+                 kit_changes=[("V = v(VPWR) - v(A)", "V = 0.4 * (v(VPWR) - v(A))")])
+
+
+@pytest.mark.parametrize("out", [
+    "sqrt(v(LATE) - 2)",  # no operating point
+    "v(LATE) + sqrt(500n - time)",  # transient stops at 500 ns
+])
+def test_garbled_output_prints_no_figure(decide, tmp_path, out):
+    assert fails(decide, tmp_path, "benches/function.sp", ("V = v(LATE)", f"V = {out}"))
+
+
+# yield deck, +25 mV then -25 mV
+
+@pytest.mark.parametrize("changes, wrong", [((), 0), ((INVERTED,), 2), ((("TD=11.5n", "TD=18.6n"),), 1)])
+def test_yield_decisions(decide, changes, wrong):
+    assert decide("benches/yield.sp", *changes) == (wrong, 2)
+
+
+def test_yield_other_sign_first(decide):
+    assert decide("benches/yield.sp", od=-25e-3) == (0, 2)
+
+
+def test_yield_zero_input_prints_no_figure(decide, tmp_path):
+    assert fails(decide, tmp_path, "benches/yield.sp", od=0)

@@ -1,10 +1,14 @@
 import numpy as np
 import pytest
 
-from addquen.fits import delay_error_pct, delay_model, fit_delay
+from addquen.fits import delay_error_pct, fit_delay
 
 NS = 1e-9
 PS = 1e-12
+
+
+def delay_model(overdrive, t_sat, tau_l, v_knee):
+    return t_sat + tau_l * np.maximum(0.0, np.log(v_knee / overdrive))
 
 
 def sweep(t_sat=1.2 * NS, tau_l=80 * PS, v_knee=20e-3):

@@ -4,7 +4,7 @@ import pytest
 
 import shutil
 
-from addquen.flow_reports import (STAGE, corner_slacks, flow_figures, route_violations, timing_warnings,
+from benches.flow import (STAGE, corner_slacks, flow_figures, route_violations, timing_warnings,
                                   worst_slacks)
 
 FLOW = Path(__file__).resolve().parent / "fixtures" / "flow"

@@ -2,8 +2,8 @@ import random
 
 import pytest
 
-from addquen import logic_bench
-from addquen.logic_bench import (RANDOM, SECOND_START_LIMIT, Segment, check_logic_record, read_expected,
+from benches import logic as logic_bench
+from benches.logic import (RANDOM, SECOND_START_LIMIT, Segment, check_logic_record, read_expected,
                                  read_logic_record, reset_counts, second_start)
 from addquen.testmode_sim import FRAME_CLOCKS, SimulationError
 

@@ -1,13 +1,13 @@
 import math
+import shutil
 
-import numpy as np
 import pytest
 
-from addquen import model_params, model_sim, spice
-from addquen.fits import worst_delay
+from addquen import model_params, spice
 from addquen.testmode_sim import SimulationError
 
 NS = 1e-9
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # T_B = T_F, the earliest strobe the model takes
 BASE = dict(A_PRE=3.0, GM_IN_OVER_G=1.0, T_F=1.0e-9, TAU0=0.1e-9, T_START=0.3e-9, T_B=1.0e-9,
@@ -92,7 +92,7 @@ def test_deck_body_unknown_parameter_fails(row_deck):
 def test_edge_delays_known_answer():
     lines = ["rise = 2.0e-09", "fall = 2.1e-09", "rise = 1.5e-09", "fall = 1.7e-09",
              "rise = 1.6e-09", "fall = 1.4e-09", "cycles = 6"]
-    assert model_sim.edge_delays("\n".join(lines), 6) == pytest.approx((1.6e-9, 1.7e-9))
+    assert model_params.edge_delays("\n".join(lines), 6) == pytest.approx((1.6e-9, 1.7e-9))
 
 
 @pytest.mark.parametrize("lines", [
@@ -102,32 +102,32 @@ def test_edge_delays_known_answer():
 ])
 def test_edge_delays_garbled(lines):
     with pytest.raises(ValueError):
-        model_sim.edge_delays("\n".join(lines), 4)
+        model_params.edge_delays("\n".join(lines), 4)
 
 
 def test_parameter_values_must_be_numbers(tmp_path):
     for bad in (float("nan"), True, "1e-9"):
         with pytest.raises(ValueError):
-            model_sim.model_delay(dict(BASE, T_L=bad), 5e-3, tmp_path)
+            model_params.model_delay(dict(BASE, T_L=bad), 5e-3, tmp_path)
 
 
 def test_unknown_parameter_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        model_sim.model_delay(dict(BASE, T_LATCH=0.4e-9), 5e-3, tmp_path)
+        model_params.model_delay(dict(BASE, T_LATCH=0.4e-9), 5e-3, tmp_path)
 
 
 # the model itself, against its equations
 
 def test_model_settles_above_knee(tmp_path):
     # A_s = 3 sqrt(10 pi) exp(2.5) = 205, so 50 mV is clipped at 0.5 V, past V_L
-    delay = model_sim.model_delay(BASE, 50e-3, tmp_path)
+    delay = model_params.model_delay(BASE, 50e-3, tmp_path)
     assert delay == pytest.approx(0.3e-9 + 1.0e-9 + 0.4e-9, abs=1e-15)
 
 
 def test_model_regenerates_below_knee(tmp_path):
     # 0.1 mV holds 20.5 mV, below V_L
     gain = parameters().gain_at_strobe()
-    delay = model_sim.model_delay(BASE, 0.1e-3, tmp_path)
+    delay = model_params.model_delay(BASE, 0.1e-3, tmp_path)
     expected = 1.7e-9 + 0.1e-9 * math.log(0.1 / (gain * 0.1e-3))
     assert delay == pytest.approx(expected, abs=1e-15)
 
@@ -144,9 +144,9 @@ def test_model_offset_moves_the_threshold(tmp_path, offset):
     values = dict(BASE, A_PRE=0.1, OFFSET=offset)
     gain = parameters(A_PRE=0.1).gain_at_strobe()
     overdrive = 5e-3
-    output = model_sim.simulate("addquen_delay_tb", [model_sim.MODEL, model_sim.DELAY_BENCH], tmp_path, "offset",
+    output = model_params.simulate("addquen_delay_tb", [model_params.MODEL, model_params.DELAY_BENCH], tmp_path, "offset",
                                 values, [f"+overdrive={overdrive:.9e}", "+cycles=8"])
-    rise, fall = model_sim.edge_delays(output, 8)
+    rise, fall = model_params.edge_delays(output, 8)
     for delay, held in ((rise, overdrive - offset), (fall, overdrive + offset)):
         assert gain * held < 0.1
         assert delay == pytest.approx(1.7e-9 + 0.1e-9 * math.log(0.1 / (gain * held)), abs=2e-15)
@@ -158,40 +158,62 @@ def test_model_offset_moves_the_threshold(tmp_path, offset):
 def test_model_stops_on_a_missing_parameter(tmp_path, name):
     values = {key: value for key, value in BASE.items() if key != name}
     with pytest.raises(SimulationError, match=f"FATAL.*parameter {name} is not set"):
-        model_sim.model_delay(values, 5e-3, tmp_path)
+        model_params.model_delay(values, 5e-3, tmp_path)
 
 
 def test_model_stops_on_a_strobe_before_the_ramp_ends(tmp_path):
     with pytest.raises(SimulationError, match="FATAL.*T_B = 9e-10 s is less than T_F = 1e-09 s"):
-        model_sim.model_delay(dict(BASE, T_B=0.9e-9), 5e-3, tmp_path)
+        model_params.model_delay(dict(BASE, T_B=0.9e-9), 5e-3, tmp_path)
 
 
-# overdrive sweep waveforms
+# worst delay of the overdrive deck, on stand-in blocks (tests/cases/overdrive_standin.spice)
 
-def clock_and_out(delays, vdd=1.8):
-    time = np.linspace(0, 130e-9, 26001)
-    clock = np.zeros_like(time)
-    out = np.zeros_like(time)
-    level = 0.0
-    for number in range(6):
-        edge = 2e-9 + 20e-9 * number
-        clock += vdd * ((time >= edge) & (time < edge + 10e-9))
-    for number, delay in enumerate(delays):
-        edge = 2e-9 + 20e-9 * number
-        level = vdd - level
-        out = np.where(time >= edge + delay, level, out)
-    return time, clock, out
+@pytest.fixture
+def overdrive_delays(tmp_path, monkeypatch, cases):
+    """Run benches/overdrive.sp on the stand-in blocks, changed by (old, new) pairs: ns per overdrive."""
+    kit = tmp_path / "kit"
+    (kit / KIT_CELLS).parent.mkdir(parents=True)
+    shutil.copy(cases / "kit_standin.spice", kit / KIT_CELLS)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "blocks.spice"))
+
+    def run(*changes):
+        text = (cases / "overdrive_standin.spice").read_text()
+        for old, new in changes:
+            assert old in text
+            text = text.replace(old, new)
+        (tmp_path / "blocks.spice").write_text(text)
+        output = spice.run_bench("benches/overdrive.sp", "overdrive", vcm=0.3)
+        names = [f"transistor_delay_ns_{index}" for index in range(9)]
+        return list(spice.required(output, names, "benches/overdrive.sp").values())
+
+    return run
 
 
-def test_worst_delay_known_answer(tmp_path):
-    delays = [1e-9, 1.2e-9, 1.5e-9, 2.5e-9, 1.1e-9, 1.3e-9]
-    time, clock, out = clock_and_out(delays)
-    np.savetxt(tmp_path / "wave.txt", np.column_stack([time, clock, time, out]))
-    assert worst_delay(tmp_path / "wave.txt", 1.8) == pytest.approx(2.5e-9, abs=10e-12)
+CLOSE = (": v(SLOW)\n", ": v(SLOW))\n")
 
 
-def test_worst_delay_stuck_output_fails(tmp_path):
-    time, clock, _ = clock_and_out([1e-9] * 6)
-    np.savetxt(tmp_path / "wave.txt", np.column_stack([time, clock, time, np.zeros_like(time)]))
-    with pytest.raises(ValueError):
-        worst_delay(tmp_path / "wave.txt", 1.8)
+@pytest.mark.parametrize("order", ["v(SHORT) : time < 110n ? v(LONG)", "v(LONG) : time < 110n ? v(SHORT)"])
+def test_overdrive_deck_worst_delay_known_answer(overdrive_delays, order):
+    # 2 ns on two of the edges 3 to 6 and 3 ns on the other two, 6 ns on the edges around them
+    delays = overdrive_delays(("v(SHORT) : time < 110n ? v(LONG)", order))
+    assert delays == pytest.approx([3.0] * 9, abs=0.01)
+
+
+def test_overdrive_deck_inverted_output_waits_for_the_next_edge(overdrive_delays):
+    # every edge finds its move only after the next one, the last 6 ns after edge 7
+    delays = overdrive_delays(("V = time < 30n", "V = v(VDD) - (time < 30n"), CLOSE)
+    assert delays == pytest.approx([26.0] * 9, abs=0.01)
+
+
+@pytest.mark.parametrize("changes", [
+    [("BOUT OUT VSS", "BOUT SPARE VSS")],  # OUT never moves
+    [("V = time < 30n", "V = sqrt(90n - time) + (time < 30n"), CLOSE],  # transient stops at 90 ns
+])
+def test_overdrive_deck_stuck_or_short_output_fails(overdrive_delays, tmp_path, changes):
+    with pytest.raises(spice.SpiceError):
+        overdrive_delays(*changes)
+    log = (tmp_path / "overdrive.log").read_text()
+    assert not spice.parse_figures(log, names={f"transistor_delay_ns_{index}" for index in range(9)})

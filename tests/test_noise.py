@@ -5,10 +5,15 @@ import pytest
 from scipy.special import erfcx
 
 from addquen import spice
-from addquen.noise import noise_bandwidth, read_inoise, window_noise_rms
+from addquen.noise import read_inoise, window_noise_rms
 
 SIGMA = 0.22e-9
 BOLTZMANN = 1.380649e-23
+
+
+def noise_bandwidth(sigma):
+    """Equivalent white-noise bandwidth (Hz) of the Gaussian window."""
+    return 1.0 / (4.0 * math.sqrt(math.pi) * sigma)
 
 
 def grid(start=1e3, stop=1e11, per_decade=20):

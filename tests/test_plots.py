@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from addquen import plots, spice
+from addquen import spice, window
+from benches import plots
 
 GARBLED = (ValueError, spice.SpiceError)
 
@@ -46,7 +47,7 @@ window_check        =  5.061230e-03
 
 
 def test_window_steps_known_answer():
-    positions, responses = plots.window_steps(SWEEP_LOG)
+    positions, responses = window.window_steps(SWEEP_LOG)
     assert positions == pytest.approx([1.3660093500e-09, 1.4525808745e-09, 1.5391523990e-09], rel=1e-9)
     assert responses == pytest.approx([3.163786e-04, 3.768289e-04, -4.537652e-04], rel=1e-9)
 
@@ -59,11 +60,11 @@ def test_window_steps_known_answer():
 ])
 def test_window_steps_garbled_value(text):
     with pytest.raises(ValueError):
-        plots.window_steps(text)
+        window.window_steps(text)
 
 
 def test_window_steps_leave_out_rest_and_check():
-    positions, responses = plots.window_steps(SWEEP_LOG)
+    positions, responses = window.window_steps(SWEEP_LOG)
     assert positions.size == responses.size == 3
     assert 9.861049e-05 not in responses and 5.061230e-03 not in responses
 
@@ -72,7 +73,7 @@ def test_window_steps_take_number_order():
     # printed in the order of the labels as text, with step 10 before step 2
     text = "".join(f"window_position_{step} = {step * 1e-10:.4e}\nwindow_response_{step} = {step * 1e-4:.4e}\n"
                    for step in sorted(range(12), key=str))
-    positions, responses = plots.window_steps(text)
+    positions, responses = window.window_steps(text)
     assert positions == pytest.approx(np.arange(12) * 1e-10)
     assert responses == pytest.approx(np.arange(12) * 1e-4)
 
@@ -84,15 +85,15 @@ def test_window_steps_take_number_order():
 ])
 def test_window_steps_garbled(text):
     with pytest.raises(ValueError):
-        plots.window_steps(text)
+        window.window_steps(text)
 
 
 def test_window_steps_gap_or_empty():
     with pytest.raises(ValueError):
-        plots.window_steps(SWEEP_LOG.replace("window_position_1 = 1.4525808745e-09\n", "")
+        window.window_steps(SWEEP_LOG.replace("window_position_1 = 1.4525808745e-09\n", "")
                            .replace("window_response_1   =  3.768289e-04\n", ""))
     with pytest.raises(ValueError):
-        plots.window_steps("window_rest = 9.861049e-05\nwindow_check = 5.061230e-03\n")
+        window.window_steps("window_rest = 9.861049e-05\nwindow_check = 5.061230e-03\n")
 
 
 # offsets of mismatch samples

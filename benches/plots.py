@@ -1,4 +1,4 @@
-"""Reading finished signoff runs back for the datasheet plots."""
+"""Reading finished signoff runs back for the datasheet plots of benches/plot_*.py."""
 
 import csv
 import io
@@ -10,7 +10,6 @@ import numpy as np
 from addquen import checks, spice
 
 SAMPLE_FOLDER = re.compile(r"(?P<where>.+)_sample_(?P<number>\d+)")
-WINDOW_STEP = re.compile(r"\s*window_(position|response)_(\S*?)\s*=.*")
 
 
 def figures(text, names, source="log"):
@@ -22,21 +21,6 @@ def figures(text, names, source="log"):
     if wrong := [f"{name} {len(values)} times" for name, values in found.items() if len(values) != 1]:
         raise ValueError(f"{source} printed {', '.join(wrong)}, expected once")
     return {name: values[0] for name, values in found.items()}
-
-
-def window_steps(text):
-    """Test-charge positions (s) and responses (V) that a window sweep's log prints once for each step 0, 1, 2 ..."""
-    steps = {"position": {}, "response": {}}
-    for line in text.splitlines():
-        if match := WINDOW_STEP.fullmatch(line):
-            kind, step = match.groups()
-            if not step.isdigit() or not (figure := spice.FIGURE_LINE.match(line)) or int(step) in steps[kind]:
-                raise ValueError(f"unparsed or repeated sweep step: {line.strip()}")
-            steps[kind][int(step)] = float(figure.group(2))
-    numbers = list(range(len(steps["position"])))
-    if not numbers or any(sorted(found) != numbers for found in steps.values()):
-        raise ValueError(f"sweep steps: positions {sorted(steps['position'])}, responses {sorted(steps['response'])}")
-    return tuple(np.array([found[number] for number in numbers]) for found in steps.values())
 
 
 def sample_offsets(logs, count, name="offset_mv"):
