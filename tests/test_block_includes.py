@@ -6,18 +6,11 @@ from addquen import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "addquen_core"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 @pytest.fixture
-def netlist(tmp_path, monkeypatch, cases):
+def netlist(standin_kit, tmp_path, monkeypatch):
     """Write a netlist of empty blocks, leaving out those named, and point the benches at it."""
-    kit = tmp_path / "kit"
-    (kit / KIT_CELLS).parent.mkdir(parents=True)
-    (kit / KIT_CELLS).write_text("* cells\n")
-    monkeypatch.setenv("PDK_ROOT", str(kit))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
 
     def write(*left_out):
         path = tmp_path / "cells.spice"

@@ -13,7 +13,6 @@ NS = 1e-9
 PS = 1e-12
 G0 = 1e-4
 ROOT = Path(__file__).resolve().parents[1]
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # the stand-in core's G against TAILG, and the steps of the sweep cases
 STANDIN_SLOPE = 2e-4
@@ -261,15 +260,7 @@ def test_core_netlist_garbled(cases, monkeypatch, tmp_path):
 # ngspice on the stand-in blocks
 
 @pytest.fixture
-def standin(tmp_path, monkeypatch, cases):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.8\n")
-    kit = tmp_path / "kit" / KIT_CELLS
-    kit.parent.mkdir(parents=True)
-    kit.write_text((cases / "kit_standin.spice").read_text())
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+def standin(standin_kit, tmp_path, monkeypatch, cases):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "core_standin.spice"))
     return tmp_path
 

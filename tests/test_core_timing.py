@@ -9,7 +9,6 @@ from addquen.core_timing import crossing, growth_tau0, load_resistance, pick_gro
 
 NS = 1e-9
 ROOT = Path(__file__).resolve().parents[1]
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PS = 1e-12
 R_LOAD = 10e3
 
@@ -138,13 +137,7 @@ def test_resolved():
 # deck includes
 
 @pytest.fixture
-def bench(tmp_path, monkeypatch, cases):
-    kit = tmp_path / "kit"
-    (kit / KIT_CELLS).parent.mkdir(parents=True)
-    (kit / KIT_CELLS).write_text("* cells\n")
-    monkeypatch.setenv("PDK_ROOT", str(kit))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
+def bench(standin_kit, tmp_path):
     return tmp_path
 
 
@@ -153,7 +146,7 @@ def includes(deck="benches/core_timing.sp"):
     return [line for line in text.splitlines() if line.startswith(".include")]
 
 
-def test_includes_needs_every_block(bench, monkeypatch):
+def test_includes_needs_every_block(bench, standin_kit, monkeypatch):
     netlist = bench / "cells.spice"
     netlist.write_text(".subckt addquen_core VDD VSS PO PON CO CON TAILG NB\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
@@ -163,7 +156,7 @@ def test_includes_needs_every_block(bench, monkeypatch):
     netlist.write_text("".join(f".SUBCKT {block} A B\n.ends\n" for block in spice.BLOCKS))
     lines = includes()
     assert lines[1] == f'.include "{netlist}"'
-    assert lines[2] == f'.include "{bench / "kit" / KIT_CELLS}"'
+    assert lines[2] == f'.include "{standin_kit}"'
     assert lines[3:] == [f'.include "{ROOT / name}"' for name in
                          ("spice/addquen.spice", "benches/drive.inc", "benches/core_load.inc",
                           "benches/core_charge.inc")]

@@ -1,10 +1,8 @@
-import shutil
 
 import pytest
 
 from addquen import spice
 
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURES = ("wrong_decisions", "decisions")
 
 # The stand-in OUT crosses half the supply 2 ns after the edge that decides.
@@ -14,18 +12,13 @@ INVERTED = ("V = v(LATE)", "V = v(VDD) - v(LATE)")
 
 
 @pytest.fixture
-def decide(tmp_path, monkeypatch, cases):
+def decide(standin_kit, tmp_path, monkeypatch, cases):
     """Run a deck on tests/cases/decision_standin.spice, changed by (old, new) pairs, and read its figures."""
-    kit = tmp_path / "kit"
-    (kit / KIT_CELLS).parent.mkdir(parents=True)
-    monkeypatch.setenv("PDK_ROOT", str(kit))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "blocks.spice"))
 
     def run(deck, *changes, kit_changes=(), **parameters):
         for source, target, edits in (("decision_standin.spice", tmp_path / "blocks.spice", changes),
-                                      ("kit_standin.spice", kit / KIT_CELLS, kit_changes)):
+                                      ("kit_standin.spice", standin_kit, kit_changes)):
             text = (cases / source).read_text()
             for old, new in edits:
                 assert old in text

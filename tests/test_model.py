@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import pytest
 
@@ -7,7 +6,6 @@ from addquen import model_params, spice
 from addquen.testmode_sim import SimulationError
 
 NS = 1e-9
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # T_B = T_F, the earliest strobe the model takes
 BASE = dict(A_PRE=3.0, GM_IN_OVER_G=1.0, T_F=1.0e-9, TAU0=0.1e-9, T_START=0.3e-9, T_B=1.0e-9,
@@ -169,14 +167,8 @@ def test_model_stops_on_a_strobe_before_the_ramp_ends(tmp_path):
 # worst delay of the overdrive deck, on stand-in blocks (tests/cases/overdrive_standin.spice)
 
 @pytest.fixture
-def overdrive_delays(tmp_path, monkeypatch, cases):
+def overdrive_delays(standin_kit, tmp_path, monkeypatch, cases):
     """Run benches/overdrive.sp on the stand-in blocks, changed by (old, new) pairs: ns per overdrive."""
-    kit = tmp_path / "kit"
-    (kit / KIT_CELLS).parent.mkdir(parents=True)
-    shutil.copy(cases / "kit_standin.spice", kit / KIT_CELLS)
-    monkeypatch.setenv("PDK_ROOT", str(kit))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "blocks.spice"))
 
     def run(*changes):

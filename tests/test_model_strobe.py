@@ -1,11 +1,9 @@
 import math
-import shutil
 
 import pytest
 
 from addquen import model_params, spice
 
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NS = 1e-9
 
 # T_B = T_F = 10 tau0 gives K_s = exp(2.5), so A_PRE = 0.1 leaves A_s = 6.84
@@ -90,13 +88,7 @@ def test_read_delay_deck_garbled(change):
 # the delay deck itself, on stand-in blocks (tests/cases/decision_standin.spice)
 
 @pytest.fixture
-def standin(tmp_path, monkeypatch, cases):
-    kit = tmp_path / "kit"
-    (kit / KIT_CELLS).parent.mkdir(parents=True)
-    shutil.copy(cases / "kit_standin.spice", kit / KIT_CELLS)
-    monkeypatch.setenv("PDK_ROOT", str(kit))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_standin.spice"))
+def standin(standin_kit, tmp_path, monkeypatch, cases):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "decision_standin.spice"))
     return tmp_path
 
