@@ -19,7 +19,6 @@ GROWTH_RUNS = 3
 LINEAR_LIMIT = 0.01
 RAMP_SPAN = 3e-9
 FLAT_TAIL = 0.25
-LOAD_PROBE_VOLTS = 0.4
 
 SWEEP_MARGIN = 0.05
 SWEEP_STEPS = 120
@@ -268,8 +267,8 @@ def measure(schematic=()):
     folder = Path(os.environ["SIGNOFF_DIR"])
     output = spice.run_bench("benches/core_timing.sp", "core_timing", schematic)
     charges = [f"growth_charge_{run}" for run in range(GROWTH_RUNS)]
-    figures = spice.required(output, ["load_current"] + charges, "core_timing")
-    r_load = load_resistance(LOAD_PROBE_VOLTS, figures["load_current"])
+    figures = spice.required(output, ["load_volts", "load_current"] + charges, "core_timing")
+    r_load = load_resistance(figures["load_volts"], figures["load_current"])
 
     # edge, strobe and the ramp from the run at rest
     time, values = spice.read_wrdata(folder / "core_timing_rest.txt")

@@ -11,15 +11,18 @@ VSP SP 0 {vcm}
 VSN SN 0 {vcm}
 
 .control
-save v(clk) v(xdut.strobe) v(xdut.co) v(xdut.con) v(xdut.xlatch.dp) v(xdut.xlatch.dn) v(xdut.tailg) v(xdut.xcore.ct) i(vrt)
+save v(vdd) v(rt) v(clk) v(xdut.strobe) v(xdut.co) v(xdut.con) v(xdut.xlatch.dp) v(xdut.xlatch.dn) v(xdut.tailg) v(xdut.xcore.ct) i(vrt)
 compose charges values 1e-18 1e-19 1e-20
 let run = 0
 
 * at rest
 tran 1p 7n 0 5p
 wrdata core_timing_rest.txt v(clk) v(xdut.strobe) v(xdut.co) v(xdut.con) v(xdut.tailg) v(xdut.xcore.ct)
-let load_current = i(vrt)[length(i(vrt)) - 1]
-print load_current
+* the core's own load, one resistor's drop and current
+let last = length(i(vrt)) - 1
+let load_volts = v(vdd)[last] - v(rt)[last]
+let load_current = abs(i(vrt)[last]) / 2
+print load_volts load_current
 
 * growth runs, each charge at 2.6 ns, ahead of the crossing of G
 alterparam position=2.6n
