@@ -21,12 +21,19 @@ VSN SN 0 PULSE({vcm+0.0025} {vcm-0.0025} 12.5n 100p 100p 19.9n 40n)
 RP SP INP 1k
 RN SN INN 1k
 
-* blocks wired as in the analog top
+* Blocks wired as in the analog top, with its estimated wire loads. This deck
+* wires them itself because each block needs a supply of its own, and ngspice
+* reads no supply current inside an instance (.probe reaches top-level pins only).
 XBIAS VDD_BIAS VSS IREF NCAS PB PC VREST addquen_bias
 XPRE VDD_PRE VSS INP INN PO PON IREF NCAS PB addquen_preamp
 XCORE VDD_CORE VSS PO PON CO CON TAILG IREF addquen_core
 XRAMP VDD_RAMP VSS CLK TAILG STROBE PB PC VREST IREF addquen_ramp
 XLATCH VDD_LATCH VSS CO CON STROBE OUT addquen_latch
+CWPO PO VSS 2f
+CWPON PON VSS 2f
+CWCO CO VSS 2f
+CWCON CON VSS 2f
+CWTAILG TAILG VSS 2f
 COUT OUT VSS 20f
 
 * Five whole cycles after the first two. CLK is high from 2 ns to 12 ns of
