@@ -263,3 +263,19 @@ Model gain at the strobe
   runs on to -1.56 g0 at ss_cold. The model's t_b is now the straight ramp's
   t_b with the same growth from the zero crossing of G to the strobe, and the
   strobe time itself is unchanged, so the delay is too.
+
+Noiseless source resistors in the shared drive
+  The noise estimate must leave out the 1 kOhm source resistors, so we first
+  wrote ``noisy=0`` on RP and RN in ``benches/drive.inc``, which every
+  whole-circuit deck includes. The test-mode deck on transistors then stopped
+  at 72.5 ns with a timestep too small at the TM buffer's source, where input
+  and TM breakpoints fall close together (tt, scratch copy). The drive is back
+  as it was, and the noise deck alone turns the two resistors noiseless with
+  ``alter`` before its ``.noise`` runs (0.501 mV at tt, as before).
+
+Dither steps on the input's breakpoints
+  The test-mode dither first changed at 12.5 ns and every 20 ns after, on the
+  breakpoints of the input's own PWL source. The transient stopped at 72.5 ns
+  with a timestep too small (tt, nominal devices). It now changes at 12.55 ns,
+  still half a nanosecond after the falling clock edge, and runs at every
+  corner.
