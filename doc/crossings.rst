@@ -42,7 +42,12 @@ corners of ``benches/crossings.toml``:
      - typical
 
 All figures come from one run of ``make crossings`` (``signoff sim`` on
-``benches/crossings.toml``, runs under ``build/crossings/BENCH``). The
+``benches/crossings.toml``, runs under ``build/crossings/BENCH``), except the
+latch and ramp rows. Those two benches later moved onto the analog top (the
+latch's CO - CON set by test currents into the core, the ramp read on the
+first clock edge after the operating point), and their rows come from running
+them alone at the same cases (``signoff sim benches/crossings.toml latch`` and
+``ramp``). The
 preamplifier and core are simulated from their extraction, except in
 ``bias`` and ``preamp_op``, which read device currents inside the
 preamplifier and so run on the schematic. A figure passes against the
@@ -77,7 +82,8 @@ against the design review's target, which is named in the bound column.
    * - every case
      - latch
      - no wrong decision, Q and QB never both low, OUT steady; strobe to OUT
-       at 10 mV 0.27 to 0.64 ns
+       0.25 to 0.60 ns for the small input, which reads 5.7 to 26.7 mV at
+       STROBE over the cases (10 mV at tt)
      - DR-3
      - pass
    * - every case
@@ -108,37 +114,37 @@ against the design review's target, which is named in the bound column.
      - gain pass, pole miss
    * - ff_hot_low
      - ramp
-     - t_b/t_f 0.98, 35 mV at STROBE for 2 mV
+     - t_b/t_f 1.04, 32 mV at STROBE for 2 mV
      - 1.0 to 1.3, 100 mV (DR-6)
-     - miss
+     - miss (core at STROBE)
    * - ss_cold_rc_low
      - ramp
-     - t_b/t_f 1.24, 61 mV at STROBE for 2 mV
+     - t_b/t_f 1.30, 58 mV at STROBE for 2 mV
      - as above
-     - miss (core at STROBE)
+     - miss
    * - ff_cold_rc_high
      - ramp
-     - t_b/t_f 1.61, 103 mV at STROBE for 2 mV
+     - t_b/t_f 1.71, 94 mV at STROBE for 2 mV
      - as above
-     - miss (t_b/t_f)
+     - miss
    * - sf_cold
      - ramp
-     - t_b/t_f 1.57, 120 mV at STROBE for 2 mV
+     - t_b/t_f 1.63, 117 mV at STROBE for 2 mV
      - as above
      - miss (t_b/t_f)
    * - sf_hot
      - ramp
-     - t_b/t_f 0.93, 38 mV at STROBE for 2 mV
+     - t_b/t_f 0.99, 35 mV at STROBE for 2 mV
      - as above
      - miss
    * - fs_cold
      - ramp
-     - t_b/t_f 1.46, 67 mV at STROBE for 2 mV
+     - t_b/t_f 1.55, 64 mV at STROBE for 2 mV
      - as above
      - miss
    * - fs_hot
      - ramp
-     - t_b/t_f 0.65, t_f 2.53 ns, 18 mV at STROBE for 2 mV
+     - t_b/t_f 0.81, t_f 1.43 ns, 17 mV at STROBE for 2 mV
      - as above
      - miss
 
@@ -159,7 +165,8 @@ l=9), which gives 1.94. The design before this change gave 1.60 there. A
 cascode bias that follows the sinks' Vdsat rather than a long diode would
 hold the fold nodes near 0.3 V at every temperature.
 
-The strobe's place in the ramp, t_b/t_f, spreads from 0.65 to 1.61 over the
+The strobe's place in the ramp, t_b/t_f, spreads from 0.81 to 1.71 over the
 crossings. At fs_hot the tail already conducts at its rest level, so G starts
-near zero and t_f stretches to 2.53 ns. The core then holds only 9 times the
-input at STROBE. The attempts on strobe tracking record what was tried.
+near zero and t_f stretches to 1.43 ns (2.53 ns on the 22 ns edge of the
+earlier ramp bench). The core then holds only 8 times the input at STROBE.
+The attempts on strobe tracking record what was tried.

@@ -104,11 +104,11 @@ schematic" in its table, because the bias bank, ramp and latch are not drawn.
      - 25% (own row)
    * - Model delay against the transistors
      - 5 mV, vcm 0.1 and 0.5 V, all corners, model and extracted
-     - 1.93% (ff_cold), 0.99% (tt)
+     - 2.00% (ff_cold), 1.16% (tt)
      - 15%
    * - Model delay against the transistors
      - 2 mV, vcm 0.1 and 0.5 V, all corners, model and extracted
-     - 1.74% (ss_cold), 0.68% (tt)
+     - 2.13% (ss_cold), 1.17% (tt)
      - 15% (own row)
    * - Model core differential at STROBE against CO - CON
      - 2 mV, both signs, vcm 0.1 and 0.5 V, all corners, model and extracted
@@ -122,13 +122,13 @@ schematic" in its table, because the bias bank, ramp and latch are not drawn.
    * - Test-mode offset on transistors against the offset search
      - every corner with nominal devices, and 2 samples at ss_cold and
        ss_hot, extracted with the logic
-     - 0.50 mV (sample 1 at ss_cold and ss_hot), under 0.001 mV with
-       nominal devices
-     - 1 mV (own row)
+     - 0.49 mV (sample 1 at ss_hot), 0.33 mV (sample 1 at ss_cold), 0.05
+       to 0.06 mV with nominal devices, each read to 0.08 to 0.13 mV
+     - 1 mV
    * - Test-mode frames on transistors
      - the same runs
      - 0 bad frames, 0 wrong decisions through the TM changes
-     - 0 (own row)
+     - 0
    * - Logic bench and reset test
      - Icarus, model and logic
      - 0 failures in 3790 frames, 0 unknown outputs, 0 unknown registers
@@ -148,7 +148,8 @@ schematic" in its table, because the bias bank, ramp and latch are not drawn.
      -
    * - Ramp t_f, and t_b/t_f
      - ``ramp``, extracted
-     - 1.00 ns and 1.13 (tt), 0.68 ns and 1.85 (ss_cold)
+     - 0.92 ns and 1.20 (tt), 0.63 ns and 1.94 (ss_cold), first clock
+       edge after the operating point
      -
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
@@ -170,7 +171,7 @@ Delay against overdrive
 The strobe comes at a fixed point of the ramp, so the delay hardly depends on
 the overdrive. From 300 mV down to 0.5 mV it grows by 0.06 ns at tt and
 0.05 ns at ss_cold (``make delay-curve``, vcm 0.3 V, extracted). The model
-follows within 1.7% at tt and 2.0% at ss_cold over the whole sweep. It is drawn without its noise,
+follows within 1.7% at tt and 2.4% at ss_cold over the whole sweep. It is drawn without its noise,
 because the transistors are silent in a transient.
 
 .. image:: plots/delay_overdrive.png
@@ -190,7 +191,9 @@ The ``model`` bench takes every parameter from block simulations on the same
 netlist at the same corner: the preamplifier and core gains from an AC run
 with the clock low and the cross-coupled pair held off, t_0, t_b, t_f, tau0
 and the swing from the core-timing run that the window bench uses, t_L,
-tau_L and V_L from a sweep of the latch alone on the core's loads, the offset
+tau_L and V_L from the latch's delay against CO - CON at STROBE on the
+analog top (``benches/latch_delay.sp``: test currents into the core's own
+nodes set the differential, and STROBE comes from the ramp), the offset
 from the offset row's search, and the noise from the noise row's estimate. It
 then compares the model's delay at 5 and 2 mV, and its A_s v at 2 mV, with
 the delay row's deck on the same netlist, which also prints CO - CON where
@@ -250,20 +253,20 @@ These are the figures of the ``model`` bench in CI at vcm 0.1 V (extracted).
      - 22.2
      - 23.5
    * - t_L (ns)
-     - 0.362
-     - 0.543
-     - 0.548
-     - 0.263
+     - 0.361
+     - 0.529
+     - 0.547
+     - 0.265
    * - tau_L (ns)
-     - 0.025
-     - 0.037
-     - 0.040
-     - 0.017
+     - 0.019
+     - 0.031
+     - 0.036
+     - 0.011
    * - V_L (mV)
+     - 211
+     - 156
+     - 192
      - 194
-     - 130
-     - 191
-     - 191
    * - Core swing (mV)
      - 357
      - 393
@@ -275,20 +278,20 @@ These are the figures of the ``model`` bench in CI at vcm 0.1 V (extracted).
      - 0.56
      - 0.43
    * - Model delay at 5 mV (ns)
-     - 1.972
-     - 2.288
-     - 2.557
-     - 1.647
+     - 1.969
+     - 2.274
+     - 2.553
+     - 1.645
    * - Transistor delay at 5 mV (ns)
      - 1.992
      - 2.319
      - 2.551
      - 1.679
    * - Model delay at 2 mV (ns)
-     - 2.000
-     - 2.294
-     - 2.602
-     - 1.665
+     - 1.990
+     - 2.285
+     - 2.593
+     - 1.657
    * - Transistor delay at 2 mV (ns)
      - 2.014
      - 2.335
@@ -352,12 +355,18 @@ Icarus under ngspice's d_cosim. It enters test mode by the sequence above,
 drops TM after seven counted decisions and raises it again, with the input
 at the offset +-5 mV on every cycle through both changes, and then reads four
 frames at -0.75, -0.25, +0.25 and +0.75 mV about the offset that the offset
-row's search finds on that sample. Devices are silent in a transient and no
-noise is added, so each frame reads 0 or 64. With nominal devices the count
-steps within 0.001 mV of the searched offset at every corner. On sample 1 at
-ss_cold and ss_hot it steps 0.5 mV below it, because the search starts each
-step from an operating point with CLK low, and in continuous clocking that
-sample trips about 0.4 mV lower (a three-cycle search on the same deck gives
+row's search finds on that sample. Devices are silent in a transient, so the
+deck adds a seeded Gaussian dither of 0.5 mV rms at the input, one value per
+clock period changed between decisions, and the frames count fractions of 64
+(5, 17, 42 and 59 ones with nominal devices at tt). The 50% point is
+interpolated between the frames, and the bench prints the reading's own
+resolution, the binomial spread of 64 decisions at 50% over the count's slope
+there: 0.08 mV with nominal devices, 0.08 to 0.13 mV on the samples. With
+nominal devices the 50% point lies 0.05 to 0.06 mV from the searched offset at
+every corner, within the reading's resolution. On sample 1
+it lies 0.49 mV (ss_hot) and 0.33 mV (ss_cold) below it, because the search
+starts each step from an operating point with CLK low, and in continuous
+clocking that sample trips lower (a three-cycle search on the same deck gives
 -4.26 mV at ss_hot against -3.83 mV). Every frame came at its clock and every
 clear decision was right.
 

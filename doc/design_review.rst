@@ -50,7 +50,8 @@ CI through ``signoff run signoff/addquen.toml``.
      - high
      - Strobed sense stage driving the SR latch; STROBE falls with CLK.
      - ``core_latch`` at tt, ss_cold and ff_cold, +-5 mV repeated and
-       alternating and 0 V; ``latch`` at tt (``make review-blocks``).
+       alternating and 0 V; ``latch`` at tt, on the analog top with CO - CON
+       set by test currents (``make review-blocks``).
      - Q and QB never both below VDD/2, no OUT change from 3 ns after an
        edge to 1 ns after the next, no wrong decision, at all three corners.
    * - DR-4
@@ -79,10 +80,12 @@ CI through ``signoff run signoff/addquen.toml``.
      - STROBE from a replica ramp, tripped by a replica tail current.
      - ``ramp`` at all four corners (``make review-blocks``); the delay_2mv
        row (CI).
-     - t_b/t_f 1.13 at tt, 1.08 at ss_hot, 1.16 at ff_cold, 1.85 at ss_cold
-       (extracted), so ss_cold misses 1.0 to 1.3 (open). Core differential at
-       STROBE for 2 mV at ss_hot 169 mV on the schematic, 43 mV extracted,
-       where tau0 is 1.8 times as long. See the attempts on strobe tracking.
+     - t_b/t_f 1.20 at tt, 1.14 at ss_hot, 1.24 at ff_cold, 1.94 at ss_cold
+       (extracted, first clock edge after the operating point), so ss_cold
+       misses 1.0 to 1.3 (open). Core differential at STROBE for 2 mV at
+       ss_hot 169 mV on the schematic, 40 mV extracted (the smaller sign of
+       the delay deck), where tau0 is 1.8 times as long. See the attempts on
+       strobe tracking.
    * - DR-7
      - A bisection of whole-circuit transients takes most of CI's time.
      - medium
@@ -244,8 +247,8 @@ the CI run named in the README unless another run is named.
        read back from SDO.
      - ``testmode_transistors`` at every corner, and on two mismatch samples
        at ss_cold and ss_hot (CI)
-     - Under 0.001 mV with nominal devices at every corner, 0.50 mV on
-       sample 1 at ss_cold and ss_hot, 0 bad frames. About 2.4
+     - 0.05 to 0.06 mV with nominal devices at every corner, 0.49 mV
+       (ss_hot) and 0.33 mV (ss_cold) on sample 1, 0 bad frames. About 2.1
        core-minutes a run.
    * - The one-edge offset search starts from an operating point with CLK
        low. In continuous clocking the comparator can trip 0.43 mV away from
@@ -312,8 +315,9 @@ the CI run named in the README unless another run is named.
      - 0 failures. The earlier RTL gave 489 on the same case.
    * - The parsers of the logic and flow benches had no tests.
      - low
-     - Moved into ``addquen/`` with cases for good, garbled and missing
-       records and reports.
+     - Cases for good, garbled and missing records and reports. The parsers
+       now live in the bench that runs them (``benches/logic.py``,
+       ``benches/flow.py``).
      - ``tests/test_logic_bench.py``, ``tests/test_flow_reports.py``
      - Pass.
    * - Two tests of the offset read-back used one positive offset.
@@ -322,6 +326,37 @@ the CI run named in the README unless another run is named.
      - ``tests/test_testmode_sim.py``, ``tests/test_model.py``
      - A factor of 2 or a swapped sign in a copy of the model fails every
        case (scratch run).
+   * - The fixtures of the command benches were SPICE text in Python, with
+       the core's load typed as w=0.69 l=20 in four places and a hand copy of
+       the analog top, so a change to the circuit would have left the
+       measurements on the old one.
+     - high
+     - Each fixture is a plain deck of the analog top in ``benches/``, run
+       through signoff's header and netlist with its parameters set by
+       ``.param``. The core's load is read from a second core instance with
+       its gates grounded (``benches/core_load.inc``).
+     - ``window``, ``noise``, ``model`` (CI); ``tests/test_block_includes.py``,
+       ``tests/test_core_timing.py``
+     - Window 20.03% against 20.02% before, noise 0.501 mV as before, t_f
+       and tau0 unchanged (tt).
+   * - The latch fixture that sets the model's t_L, tau_L and V_L loaded CO
+       and CON with 8 fF and typed resistors, where the extracted core gives
+       21 fF or more, and took STROBE from a kit inverter.
+     - medium
+     - ``benches/latch_delay.sp`` runs the analog top, sets CO - CON by test
+       currents into the core's own nodes and takes STROBE from the ramp.
+       The fit's input is CO - CON measured at STROBE.
+     - ``model`` at every corner (CI)
+     - tau_L 0.019 ns against 0.025 ns before at tt, 0.036 against 0.040 ns
+       at ss_hot. model_delay 2.00% at worst (ff_cold), 1.16% at tt.
+   * - The transistor test-mode frames read 0 or 64, so the 50% point fell
+       midway between two frames and the row had no resolution.
+     - medium
+     - A seeded Gaussian dither of 0.5 mV rms at the input, one value per
+       clock period, and the resolution printed beside the error.
+     - ``testmode_transistors`` at every corner and on both samples (CI)
+     - Fractional counts at every corner (5, 17, 42, 59 at tt), resolution
+       0.08 to 0.13 mV.
    * - ``make sim`` in a fresh clone failed for want of the drawn blocks.
      - medium
      - Every target that simulates through the configuration builds the

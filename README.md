@@ -44,8 +44,11 @@ the row names, with its place in parentheses.
 | yield, 40 samples at +-25 mV | 0 wrong | 0 (ss_cold, ss_hot) | met, extracted |
 | window, sigma error | 25% | 20.0% (tt), tau0 0.24 ns | met, schematic core |
 | power | 300 uW | 239 uW (tt) | met, extracted |
-| model_delay, model against transistors at 5 mV | 15% | 1.93% (ff_cold), 0.99% (tt) | met, model and extracted |
+| model_delay, model against transistors at 5 mV | 15% | 2.00% (ff_cold), 1.16% (tt) | met, model and extracted |
 | testmode_offset, 5 samples per corner | 1 mV | 0.14 mV (ss_hot), 0.09 mV (tt) | met, model and logic |
+| testmode_transistors, nominal devices | 1 mV | 0.06 mV (ss_hot), 0.05 mV (other corners), resolution 0.08 mV | met, extracted with the logic |
+| testmode_transistors_samples, 2 samples | 1 mV | 0.49 mV (ss_hot, sample 1), 0.33 mV (ss_cold, sample 1), resolution 0.08 to 0.13 mV | met, extracted with the logic |
+| testmode_frames and testmode_frames_samples | 0 | 0 (all corners, and both samples at ss_cold and ss_hot) | met, extracted with the logic |
 | logic_bench, failures | 0 | 0 (3790 frames) | met, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | met, Icarus |
 | flow_violations | 0 | 0 | met, sky130hd |
@@ -53,12 +56,9 @@ the row names, with its place in parentheses.
 | flow_hold_slack, slow and fast, 5% derate | at least 0 | 0.125 ns (fast) | met, sky130hd |
 | noise (stretch), estimate from .noise | 0.6 mV | 0.56 mV (ss_hot), 0.50 mV (tt) | met, extracted |
 | delay_2mv (stretch) | 1.5 ns | 2.59 ns (ss_hot), 2.01 ns (tt) | missed, extracted |
-| testmode_transistors (own row), nominal devices | 1 mV | under 0.001 mV (all four corners) | met, extracted with the logic |
-| testmode_transistors_samples (own row), 2 samples | 1 mV | 0.50 mV (ss_hot and ss_cold, sample 1) | met, extracted with the logic |
-| testmode_frames and testmode_frames_samples (own rows) | 0 | 0 (all corners, and both samples at ss_cold and ss_hot) | met, extracted with the logic |
 | logic_reset_registers (own row), unknown registers | 0 | 0 | met, Icarus |
 | window_extracted (own row) | 25% | 18.3% (tt), tau0 0.43 ns | met, extracted |
-| model_delay_2mv (own row) | 15% | 1.74% (ss_cold), 0.68% (tt) | met, model and extracted |
+| model_delay_2mv (own row) | 15% | 2.13% (ss_cold), 1.17% (tt) | met, model and extracted |
 | model_strobe_2mv (own row), A_s v against CO - CON at STROBE | 25% | 13.3% (ss_hot), 9.5% (tt) | met, model and extracted |
 | preamp_gain (own row, `signoff/frontend.toml`) | at least 3.0 | 3.44 (tt), 3.46 (ff_cold) | met, extracted |
 | drawn preamplifier and core | DRC and LVS clean | 0 errors in Magic and KLayout, LVS match | met |
@@ -75,11 +75,16 @@ extracted) with `rtl/addquen_testmode.sv` in Icarus under ngspice's d_cosim
 offset row's one-edge search, then enters test mode with TM low over a falling
 clock edge, drops TM after seven counted decisions and raises it again, and
 reads four frames at -0.75, -0.25, +0.25 and +0.75 mV about that offset from
-SDO. Transient devices are silent and no noise is added, so each frame reads 0
-or 64 and the 50% point falls midway between the last 0 and the first 64. On
-sample 1 at both slow corners the count steps between -0.75 and -0.25 mV, so
-the one-edge search sits about 0.4 mV above the offset in continuous clocking.
-Each run takes about 2.4 core-minutes, and the 8 runs about 19.
+SDO. Transient devices are silent, so the deck adds a seeded Gaussian dither of
+0.5 mV rms at the input, one value per clock period, and the frames count
+fractions of 64 as production test would see them (5, 17, 42 and 59 ones with
+nominal devices at tt). The bench prints the reading's own resolution beside
+its error: the binomial spread of 64 decisions at the 50% point over the
+count's slope there, 0.08 mV with nominal devices. On sample 1 the count's
+50% point sits 0.49 mV (ss_hot) and 0.33 mV (ss_cold) below the one-edge
+search's offset, which is the difference between that search and continuous
+clocking (DR-7). Each run takes about 2.1 core-minutes, and the 8 runs about
+17.
 
 The schematic alone gives 2.51 ns for the delay row and 2.53 ns at 2 mV
 (ss_hot), so drawing the two blocks costs about 0.04 ns. The drawn blocks
@@ -87,22 +92,39 @@ take 2090 um2 (preamplifier) and 604 um2 (core).
 
 The block benches of the design review (`make review`) give, at tt unless
 named and extracted: preamplifier gain 3.4 (4.2 at ss_cold) with its output
-pole at 0.37 GHz (0.30 GHz at ss_hot), ramp t_f 1.00 ns with t_b/t_f 1.13
-(1.85 at ss_cold), and a latch that never lets Q and QB fall together. Each
-block draws, on its own supply: bias 10.4 uA, preamplifier 63.5, core 31.8,
-ramp and strobe 21.8, latch 5.3 (`power_blocks`). `doc/design_review.rst`
-lists each finding with its figure, `doc/crossings.rst` the corner crossings,
-and `signoff/pending` every open item.
+pole at 0.37 GHz (0.30 GHz at ss_hot), ramp t_f 0.92 ns with t_b/t_f 1.20
+(1.94 at ss_cold), and a latch that never lets Q and QB fall together. The
+ramp bench reads the first clock edge after the operating point, as the model
+and window benches do. Each block draws, on its own supply: bias 10.4 uA,
+preamplifier 63.5, core 31.8, ramp and strobe 21.8, latch 5.3
+(`power_blocks`). `doc/design_review.rst` lists each finding with its figure,
+`doc/crossings.rst` the corner crossings, and `signoff/pending` every open
+item.
 
-CI took 622 s on 8 cores (wall time printed by `.ci/run` on a clean clone) and
-73 core-minutes of user time, of which the rows of `signoff/addquen.toml` took
-579 s and its planted faults 29 s. Both
-configurations end with `SIGNOFF PASS`. What stays in `signoff/pending` is the
-stretch row delay_2mv, three targets of the design review and the corner
-crossings that are not rows of the specification, each with at least three
-recorded attempts in `doc/attempts/`, and the design review's bound on the
-offset search (DR-7), which the current design misses by 0.43 mV on one of
-three samples and has no attempt yet.
+Every fixture that a command bench needs is a plain deck in `benches/` that
+includes the analog top (`spice/addquen.spice`) with the shared drive
+(`benches/drive.inc`), and the command runs it through signoff's header and
+netlist with its parameters set by `.param`: the core timing and its
+conductance sweep (`core_timing.sp`, `core_sweep.sp`), the window sweep, the
+gains, the noise and the latch delay (`latch_delay.sp`, with CO - CON set by
+test currents into the core's own nodes and STROBE from the ramp). Values that
+the design sets are read by simulation, for example the core's load from a
+second core instance with its gates grounded (`benches/core_load.inc`). Four
+of them run alone too, as `signoff sim signoff/addquen.toml NAME` with NAME
+core_timing, core_sweep, gains or latch_delay. `benches/power_blocks.sp` is
+the one deck that wires the five blocks itself, because it gives each block a
+supply of its own, which ngspice can't read inside an instance.
+
+CI took 557 s on 8 cores (wall time printed by `.ci/run` on a clean clone) and
+65 core-minutes of user time, of which the rows of `signoff/addquen.toml` took
+509 s and its planted faults 24 s. The model bench takes about a core-minute
+at each corner (the latch delay deck 17 s of it), and the window bench half a
+minute. Both configurations end with `SIGNOFF PASS`. What stays in
+`signoff/pending` is the stretch row delay_2mv, three targets of the design
+review and the corner crossings that are not rows of the specification, each
+with at least three recorded attempts in `doc/attempts/`, and the design
+review's bound on the offset search (DR-7), which the current design misses by
+0.43 mV on one of three samples and has no attempt yet.
 
 ## Commands
 
