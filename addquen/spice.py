@@ -138,7 +138,8 @@ def bench_deck(deck, name, schematic=(), **parameters):
     if not directory or not Path(directory).is_dir():
         raise SpiceError(f"SIGNOFF_DIR is not a directory: {directory!r}")
     title, *body = source.read_text().splitlines()
-    declared = {key.lower() for line in body if re.match(r"^\s*\.param\b", line, re.I)
+    joined = re.sub(r"\n[ \t]*\+", " ", "\n".join(body)).splitlines()
+    declared = {key.lower() for line in joined if re.match(r"^\s*\.param\b", line, re.I)
                 for key in re.findall(r"(\w+)\s*=", line)}
     if unknown := [key for key in parameters if key.lower() not in declared]:
         raise SpiceError(f"{deck} sets no .param {', '.join(unknown)}")

@@ -60,6 +60,11 @@ def test_parameter_follows_the_deck(bench, cases, level, expected):
     assert spice.parse_figures(output)["v(middle)"] == pytest.approx(expected)
 
 
+def test_parameter_on_a_continued_line(bench, cases):
+    output = spice.run_bench(cases / "divider_continued.sp", "continued", level=0.6)
+    assert spice.parse_figures(output)["v(middle)"] == pytest.approx(0.4)
+
+
 def test_unknown_parameter_fails(bench, cases):
     with pytest.raises(spice.SpiceError, match="no .param supply"):
         spice.bench_deck(cases / "divider_level.sp", "level", supply=1.0)

@@ -176,7 +176,7 @@ listed in `signoff/pending`, and the IP is not signed off while it is.
 | `model/` | The real-number SystemVerilog model of the comparator |
 | `rtl/`, `tb/` | The test-mode logic, and the Icarus testbenches of the logic and the model |
 | `flow/` | The OpenROAD flow script, its configuration and constraints |
-| `benches/` | ngspice decks and Python command benches |
+| `benches/` | ngspice decks, the fixture decks that command benches run, and the Python command benches, each with its own reader where only it needs one |
 | `addquen/` | Python measurements used by the benches |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
