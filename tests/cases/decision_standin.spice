@@ -1,5 +1,6 @@
-* Stand-in blocks for the delay deck, wired by the analog top. STROBE is CLK
-* 1.6 ns late, TAILG follows STROBE, and CO - CON = 10 (INP - INN)
+* Stand-in blocks for the whole-circuit decks (delay, function, yield), wired
+* by the analog top. STROBE is CLK 1.6 ns late, TAILG follows STROBE, and
+* CO - CON = 10 (INP - INN)
 * (1 + TAILG/VDD) (1 + t/100 ns), so where STROBE crosses half the supply
 * CO - CON is 15 (INP - INN) (1 + t/100 ns). OUT follows the sign of CO - CON
 * 11.5 ns late, 2 ns after the clock edge that follows an input change.
