@@ -101,7 +101,7 @@ CI through ``signoff run signoff/addquen.toml``.
        operating point sees the bias lines at their DC point, and in clocked
        operation PB and NCAS sit 7.6 and 8.7 mV away at tt, which is the
        likely cause (not verified). One search step takes about 0.3 s
-       against 1.4 s. CI took 622 s on 8 cores.
+       against 1.4 s. CI took 533 s on 8 cores.
 
 Power, strobe and drawn front end
 ---------------------------------
