@@ -1,7 +1,7 @@
 Addquen preamplifier differential gain into the core, at low frequency
 .include ../spice/addquen_bias.spice
 
-.param vcm=0.3
+.param vcm=0.3 ll=0
 
 * supplies and the bias bank's reference
 VDD VDD 0 {vdd}
@@ -17,9 +17,12 @@ RN SN INN 1k
 
 * The core's tail gate sits on the bias bank's rest level, as the ramp holds it
 * with the clock low.
-XBIAS VDD VSS IREF NCAS PB PC VREST addquen_bias
-XPRE VDD VSS INP INN PO PON IREF NCAS PB addquen_preamp
-XCORE VDD VSS PO PON CO CON VREST IREF addquen_core
+* light-load select, a logic level from the controller
+VLL LL 0 {ll*vdd}
+
+XBIAS VDD VSS IREF LL NCAS PB PC VREST NBP PBP addquen_bias
+XPRE VDD VSS INP INN PO PON NBP NCAS PBP LL addquen_preamp
+XCORE VDD VSS PO PON CO CON VREST IREF VDD addquen_core
 
 .control
 set num_threads=1

@@ -15,6 +15,8 @@ VLATCH VDD_LATCH 0 {vdd}
 * clock, reference and inputs as in the whole-circuit benches
 VCK CKS 0 PULSE({vdd} 0 2n 100p 100p 9.9n 20n)
 XCKD CKS VSS VSS BENCH BENCH CLK sky130_fd_sc_hd__inv_4
+VLLS LLS 0 {vdd}
+XLLD LLS VSS VSS BENCH BENCH LL sky130_fd_sc_hd__inv_2
 IREF BENCH IREF 10u
 VSP SP 0 PULSE({vcm-0.0025} {vcm+0.0025} 12.5n 100p 100p 19.9n 40n)
 VSN SN 0 PULSE({vcm+0.0025} {vcm-0.0025} 12.5n 100p 100p 19.9n 40n)
@@ -24,16 +26,19 @@ RN SN INN 1k
 * Blocks wired as in the analog top, with its estimated wire loads. This deck
 * wires them itself because each block needs a supply of its own, and ngspice
 * reads no supply current inside an instance (.probe reaches top-level pins only).
-XBIAS VDD_BIAS VSS IREF NCAS PB PC VREST addquen_bias
-XPRE VDD_PRE VSS INP INN PO PON IREF NCAS PB addquen_preamp
-XCORE VDD_CORE VSS PO PON CO CON TAILG IREF addquen_core
-XRAMP VDD_RAMP VSS CLK TAILG STROBE PB PC VREST IREF addquen_ramp
-XLATCH VDD_LATCH VSS CO CON STROBE OUT addquen_latch
+XBIAS VDD_BIAS VSS IREF LL NCAS PB PC VREST NBP PBP addquen_bias
+XPRE VDD_PRE VSS INP INN PO PON NBP NCAS PBP LL addquen_preamp
+XCORE VDD_CORE VSS PO PON CO CON TAILG IREF TEN addquen_core
+XRAMP VDD_RAMP VSS CLK LL DEC TAILG STROBE TEN PB PC VREST IREF addquen_ramp
+XLATCH VDD_LATCH VSS CO CON STROBE OUT DEC addquen_latch
 CWPO PO VSS 2f
 CWPON PON VSS 2f
 CWCO CO VSS 2f
 CWCON CON VSS 2f
 CWTAILG TAILG VSS 2f
+CWDEC DEC VSS 2f
+CWTEN TEN VSS 2f
+CWLL LL VSS 5f
 COUT OUT VSS 20f
 
 * Five whole cycles after the first two. CLK is high from 2 ns to 12 ns of

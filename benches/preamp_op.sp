@@ -1,6 +1,6 @@
 Addquen preamplifier operating point across the input common mode
 
-.param vcm=0.3
+.param vcm=0.3 ll=0
 
 * supplies
 VDD VDD 0 {vdd}
@@ -17,9 +17,12 @@ RN CM INN 1k
 * bias, preamp and the core as its load
 * The core's tail gate sits on the bias bank's rest level, as the ramp holds it
 * with the clock low. The core draws no DC current from PO and PON.
-XBIAS VDD VSS IREF NCAS PB PC VREST addquen_bias
-XPRE VDD VSS INP INN PO PON IREF NCAS PB addquen_preamp
-XCORE VDD VSS PO PON CO CON VREST IREF addquen_core
+* light-load select, a logic level from the controller
+VLL LL 0 {ll*vdd}
+
+XBIAS VDD VSS IREF LL NCAS PB PC VREST NBP PBP addquen_bias
+XPRE VDD VSS INP INN PO PON NBP NCAS PBP LL addquen_preamp
+XCORE VDD VSS PO PON CO CON VREST IREF VDD addquen_core
 
 .control
 set num_threads=1

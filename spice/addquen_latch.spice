@@ -1,6 +1,6 @@
 * Addquen latch: strobed sense stage, NMOS set/reset latch, output buffer
 
-.subckt addquen_latch VDD VSS CO CON STROBE OUT
+.subckt addquen_latch VDD VSS CO CON STROBE OUT DEC
 
 * sense stage
 XMINP xp CO tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.6 um2 for offset, about 2 fF gate
@@ -24,6 +24,12 @@ XMSETBN setb set VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMSETBP setb set VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; releases the pull-up in precharge
 XMRSTBN resetb reset VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches XMSETBN
 XMRSTBP resetb reset VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches XMSETBP
+
+* decided, set or reset active, for the ramp's done latch
+XMDP1 DEC setb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; nand, small load on setb
+XMDP2 DEC resetb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches XMDP1
+XMDN1 DEC setb DD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; nand
+XMDN2 DD resetb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; nand
 
 * SR latch
 * The falling side is pulled down only through a device gated by the rising
