@@ -2,7 +2,11 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/addquen.spice
 .include benches/drive.inc
-.param vcm=0.3 vin=0 vos=0
+.param vcm=0.3 vin=0 vos=0 ll=0
+
+* With LL high the ramp starts some 5 ns after the edge, so OUT is read later.
+.csparam read={5.9n+ll*8n}
+.csparam stop={6n+ll*8n}
 
 * vos adds a known offset at the input, to show a search that runs out of range
 VSP SP 0 {vcm+(vin+vos)/2}
@@ -20,8 +24,8 @@ while step < 14
   let middle = (low + high) / 2
   alterparam vin = $&middle
   reset
-  tran 5p 6n 0 20p
-  meas tran level find v(out) at=5.9n
+  tran 5p $&stop 0 20p
+  meas tran level find v(out) at=$&read
   if level > v(vdd)[0] / 2
     let high = middle
   else

@@ -11,15 +11,18 @@ SIZES = {
     "preamp_input": dict(w=8.0, l=0.5, fingers=8),
     "preamp_sink": dict(w=9.6, l=4.0, fingers=2),
     "preamp_cascode": dict(w=4.0, l=0.15),
-    "preamp_load": dict(w=0.69, l=37.0),
+    "preamp_load": dict(w=0.69, l=37.0, segments=7),
+    "preamp_switch": dict(w=8.0, l=0.15),
     "core_load": dict(w=0.69, l=20.0),
     "core_input": dict(w=1.0, l=0.5),
     "core_input_tail": dict(w=4.8, l=4.0, fingers=2),
+    "core_tail_switch": dict(w=1.0, l=0.15, fingers=2),
     "core_cross": dict(w=1.5, l=0.4),
     "core_cross_tail": dict(w=2.0, l=0.5, fingers=2),
 }
 # The core's pairs are cross-quads, one finger of each device in each of two rows,
-# so core_input and core_cross give half the schematic's width, as do the two tails.
+# so core_input and core_cross give half the schematic's width, as do the two tails
+# and the tail switch. The preamplifier's segments are extra units of its load.
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
@@ -35,6 +38,7 @@ PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 CUT = 170
 LICON_SPACE = 170
 MCON_SPACE = 190
+LI_SPACE = 170
 STRIP = 290            # source or drain with one contact column
 ENDCAP = 130
 CONTACT_ROW = 355      # gate contact centre beyond the diffusion
@@ -206,6 +210,8 @@ class Row:
             for i, j in zip(members, members[1:]):
                 if j == i + 1 and gates[i] == gates[j]:
                     f.box("poly", self.gate_x[i], y - 165, self.gate_x[j], y + 165)
+                    if pitch < 400 + LI_SPACE:
+                        f.box("li", self.gate_x[i], y - 85, self.gate_x[j], y + 85)
             for net in sorted({gates[i] for i in members}):
                 xs = [self.gate_x[i] for i in members if gates[i] == net]
                 f.box("met1", xs[0] - 145, y - 145, xs[-1] + 145, y + 145)
@@ -363,10 +369,7 @@ def preamp():
     for i, row, x in ((1, c1, pon_x), (2, c2, po_x)):
         head = loads.head(i, "low")
         d.box("met1", x - 130, row.y(cw), x + 130, head[1] + 100)
-    for i in (1, 2):
-        loads.head(i, "high")
-    vdd_y = loads.high + 1200
-    d.hline("met1", loads.x[1] - 295, loads.x[2] + 295, vdd_y, 600)
+    tops = [loads.head(i, "high") for i in (1, 2)]
 
     # PMOS block above, mirrored so that its buses face the sinks' buses
     if pair["fingers"] % 4:
@@ -412,24 +415,80 @@ def preamp():
         end = c1.x(1) if net == "FN" else c2.x(1)
         d.hline("met2", min(s.span(bus[net])[0], x - 185) - 160, end + 160, s.level_y(bus[net]), 320)
 
-    # VDD: tail bus to the n-well ring and up to a met3 rail over the loads
+    # light-load segments above the PMOS block, in one array with a dummy at each end.
+    # The N chain lies left of the array's axis and the P chain is its mirror image,
+    # unit k of each k strips out from the axis, folding at alternate ends.
+    segment, switch = SIZES["preamp_load"], SIZES["preamp_switch"]
+    segments, switch_w = segment["segments"], nm(switch["w"])
+    count = 2 * segments + 2
+    array_width = (count - 1) * load_pitch + nm(segment["w"]) + 2 * (RES_SPACE + BAND)
+    array_axis = loads.ring[0] - 1500 - array_width // 2
+    low = nwell_ring[3] + 180 + 600 + BAND + RES_SPACE + RES_HEAD
+    switch_bottom = loads.ring[3] + 600 + 180 + BAND + RING_GAP + CONTACT_ROW + 165
+    low = max(low, switch_bottom + switch_w + 100 - nm(segment["l"]))
+    chain = Resistors(d, array_axis, low, segment, count=count)
+    chains = {"TOPN": [segments + 1 - k for k in range(1, segments + 1)],
+              "TOPP": [segments + k for k in range(1, segments + 1)]}
+    for strips in chains.values():
+        heads = [{end: chain.head(i, end) for end in ("low", "high")} for i in strips]
+        for k in range(segments - 1):
+            end = "low" if k % 2 == 0 else "high"
+            a, b = heads[k][end], heads[k + 1][end]
+            d.box("met1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
+    far_end = "low" if segments % 2 else "high"
+
+    # switches over the loads, TOPN | XSN | VDD | XSP | TOPP, buses up into the segments' top heads
+    switch_x = axis - STRIP // 2 - nm(switch["l"]) - STRIP
+    sw = Row(Frame(d, switch_x, chain.high - 100 - switch_w), "p", switch, ["TOPN", "VDD", "TOPP"], ["LL", "LL"],
+             {0: 0, 1: 0}, {0: 0, 1: 1, 2: 2})
+    switch_ring = ring(d, "n", *around([sw.feol()]))
+    switch_ring_top = switch_ring[3] - BAND // 2
+    d.box("mcon", axis - 85, switch_ring_top - 85, axis + 85, switch_ring_top + 85)
+    vdd_y = sw.level_y(1)
+    for net, level, load in (("TOPN", 0, 0), ("TOPP", 2, 1)):
+        y, first, load_x = sw.level_y(level), chain.x[chains[net][0]], loads.x[load + 1]
+        d.via1(first, y)
+        d.hline("met2", first - 160, max(load_x, sw.x(level)) + 160, y, 320)
+        joint = grid((tops[load][1] + tops[load][3]) // 2)
+        d.vline("met2", load_x, joint - 160, y + 160, 320)
+        d.via1(load_x, joint)
+
+    # tap bridge from the segments' ring to the loads' ring
+    bridge_y = grid((max(chain.ring[1], loads.ring[1]) + min(chain.ring[3], loads.ring[3])) // 2)
+    bridge = (chain.ring[2] - BAND, bridge_y - BAND // 2, loads.ring[0] + BAND, bridge_y + BAND // 2)
+    d.box("tap", *bridge)
+    d.box("psdm", bridge[0] - 125, bridge[1] - 125, bridge[2] + 125, bridge[3] + 125)
+    d.box("li", bridge[0] + 60, bridge_y - 85, bridge[2] - 60, bridge_y + 85)
+    d.cuts("licon", chain.ring[2] + 200, bridge_y - 85, loads.ring[0] - 200, bridge_y + 85)
+
+    # VDD: tail bus to the n-well ring, up a met3 trunk over the ring's left side
+    # to a rail into the switches, with the segments' far ends on the way
     ring_left = nwell_ring[0] + BAND // 2
     ring_low = nwell_ring[1] + BAND // 2
     vdd_bus_y = t.level_y(0)
-    vdd_x = nwell_ring[0] - 1000
+    vdd_x = ring_left
     d.hline("met2", vdd_x - 185, t.span(0)[1] + 160, vdd_bus_y, 320)
     d.tie(ring_left, ring_low, vdd_bus_y)
     d.via2(vdd_x, vdd_bus_y)
     d.vline("met3", vdd_x, vdd_bus_y, vdd_y, TRUNK)
     d.hline("met3", vdd_x - 250, axis + 250, vdd_y, 800)
-    d.via1(axis, vdd_y)
     d.via2(axis, vdd_y)
     nwell_top = nwell_ring[3] - BAND // 2
     d.box("mcon", ring_left - 85, nwell_top - 85, ring_left + 85, nwell_top + 85)
     d.box("met1", ring_left - 160, nwell_top - 160, ring_left + 160, nwell_top + 160)
     d.via1(ring_left, nwell_top)
     d.via2(ring_left, nwell_top)
-    d.hline("met3", vdd_x - 250, ring_left + 250, nwell_top, TRUNK)
+    ends = [strips[-1] for strips in chains.values()]
+    if far_end == "low":
+        end_y = chain.low - RES_HEAD // 2
+        d.hline("met2", vdd_x - 185, max(chain.x[i] for i in ends) + 160, end_y, 320)
+        d.via2(vdd_x, end_y)
+        for i in ends:
+            d.via1(chain.x[i], end_y)
+    else:
+        for i in ends:
+            d.via1(chain.x[i], vdd_y)
+            d.via2(chain.x[i], vdd_y)
 
     # VSS: sink bus onto the NMOS ring
     vss_x = nmos_ring[0] + BAND // 2
@@ -438,6 +497,7 @@ def preamp():
 
     # ports
     d.port("met3", "VDD", axis, vdd_y)
+    d.port("met1", "LL", sw.lines["LL"][0], sw.lines["LL"][2])
     d.port("met2", "VSS", vss_x, vss_y)
     d.port("met1", "INP", p.lines["INP"][0], p.lines["INP"][2])
     d.port("met1", "INN", p.lines["INN"][0], p.lines["INN"][2])
@@ -455,6 +515,7 @@ def core():
     d = Drawing("addquen_core")
     cross, inputs = SIZES["core_cross"], SIZES["core_input"]
     cross_tail, input_tail = SIZES["core_cross_tail"], SIZES["core_input_tail"]
+    switch = SIZES["core_tail_switch"]
 
     # The core is mirror-symmetric about x = 0, with CO and CON, and PO and PON,
     # trading places, so that ct, cs, TAILG and NB couple equally into both sides.
@@ -467,16 +528,33 @@ def core():
     right = {MIRROR[net]: -x for net, x in left.items()}
     outer = right["CO"]
 
-    # input tail at the bottom, VSS | NB | CS | NB | VSS
-    xnit = centred(d, "n", input_tail, ["VSS", "CS", "VSS"], ["NB", "NB"], 0, {0: 0, 2: 0})
-    tail_inner = around([xnit.feol()])
+    # input tail at the bottom, VSS | NB | TD | NB | VSS
+    xnit = centred(d, "n", input_tail, ["VSS", "TD", "VSS"], ["NB", "NB"], 0, {0: 0, 2: 0})
+    tail_w = nm(input_tail["w"])
+
+    # tail switch on the axis above it, CS | TEN | TD | TEN | CS, mirrored so that
+    # its strips face the tail and its gate row faces the quads
+    if switch["fingers"] != 2:
+        raise ValueError("the tail switch is drawn for two fingers")
+    switch_length = switch["fingers"] * (nm(switch["l"]) + STRIP) + STRIP
+    switch_bottom = tail_w + LEVEL_FIRST
+    switch_top = switch_bottom + nm(switch["w"])
+    xnen = Row(Frame(d, -(switch_length // 2), switch_top, sy=-1), "n", switch, ["CS", "TD", "CS"], ["TEN", "TEN"],
+               {0: 0, 1: 0}, {0: 0, 2: 0})
+    d.vline("met1", 0, tail_w, switch_bottom, 260)
+    # One nsdm over both rows, since their own edges would lie 0.35 um apart (nsdm.1).
+    d.box("nsdm", -(switch_length // 2) - 125, tail_w, switch_length // 2 + 125, switch_bottom)
+    cs_low = xnen.level_y(0)
+    d.hline("met2", xnen.x(0) - 160, xnen.x(2) + 160, cs_low, 320)
+    d.via2(0, cs_low)
+
+    tail_inner = around([xnit.feol(), xnen.feol()])
     half = max(outer + 160 + 500, tail_inner[2])
     tail_ring = ring(d, "p", -half, tail_inner[1], half, tail_inner[3])
     tail_top = tail_ring[3] - BAND // 2
     for strip in (0, 2):
+        d.box("met1", xnit.x(strip) - 130, xnit.level_y(0), xnit.x(strip) + 130, tail_top + 145)
         d.box("mcon", xnit.x(strip) - 85, tail_top - 85, xnit.x(strip) + 85, tail_top + 85)
-    cs_low = xnit.y(nm(input_tail["w"]) // 2)
-    stack(d, 0, cs_low)
 
     # PO and PON crossover under the quads
     po_low = tail_ring[3] + 500 + 160
@@ -586,6 +664,7 @@ def core():
     d.port("met1", "CON", loads.x[1], heads["CON"][1] - 300)
     d.port("met1", "TAILG", 0, xnt.gate_y(0))
     d.port("met1", "NB", 0, xnit.gate_y(0))
+    d.port("met1", "TEN", 0, xnen.gate_y(0))
     return d
 
 

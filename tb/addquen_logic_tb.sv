@@ -35,7 +35,7 @@ module addquen_logic_tb;
     .A_PRE(3.51), .GM_IN_OVER_G(1.03), .T_F(0.918e-9), .TAU0(0.426e-9),
     .T_START(0.495e-9), .T_B(1.099e-9), .T_L(0.362e-9), .TAU_L(0.025e-9),
     .V_L(0.194), .V_SWING(0.357), .OFFSET(0.0), .NOISE(0.50e-3), .SEED(1)
-  ) model (.CLK(CLK), .VIN(VIN), .OUT(OUT));
+  ) model (.CLK(CLK), .LL(1'b0), .VIN(VIN), .OUT(OUT));
   addquen_testmode testmode (.CLK(CLK), .TM(TM), .OUT(OUT), .SDO(SDO));
 
   always #(HALF_PERIOD) CLK = ~CLK;

@@ -2,20 +2,21 @@
 `timescale 1ns/1ps
 
 module addquen_sweep_tb;
-  localparam real HALF_PERIOD = 10.0;
+  real half_period = 10.0;
   localparam int FRAME_BITS = 8;
   localparam int START_LIMIT = 200;
 
   logic CLK = 1'b0;
+  logic LL = 1'b0;
   logic TM = 1'b0;
   real  VIN = 0.0;
   wire  OUT, SDO;
 
   // parameters from the defparam module of addquen/testmode_sim.py
-  addquen_model model (.CLK(CLK), .VIN(VIN), .OUT(OUT));
+  addquen_model model (.CLK(CLK), .LL(LL), .VIN(VIN), .OUT(OUT));
   addquen_testmode testmode (.CLK(CLK), .TM(TM), .OUT(OUT), .SDO(SDO));
 
-  always #(HALF_PERIOD) CLK = ~CLK;
+  always #(half_period) CLK = ~CLK;
 
   real inputs[$];
   int  frames = 1;
@@ -51,6 +52,8 @@ module addquen_sweep_tb;
     real value;
 
     void'($value$plusargs("frames=%d", frames));
+    void'($value$plusargs("half_period=%g", half_period));
+    if ($test$plusargs("light")) LL = 1'b1;
     void'($value$plusargs("inputs=%s", inputs_name));
     void'($value$plusargs("record=%s", record_name));
     if (frames < 1) $fatal(1, "frames must be at least 1, got %0d", frames);

@@ -1,5 +1,5 @@
 * Core as a layout extraction would give it, with renumbered devices
-.SUBCKT addquen_core VDD VSS PO PON CO CON TAILG NB
+.SUBCKT addquen_core VDD VSS PO PON CO CON TAILG NB TEN
 X0 CO CON a_410_120# VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.58 as=0.87 ps=6.58
 + w=3 l=0.4
 X1 CON CO a_410_120# VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.58 as=0.87 ps=6.58
