@@ -95,27 +95,33 @@ def read_delay_deck(output, name="delay"):
     return DelayDeck(*(figures[key] * scale for key, scale in DELAY_FIGURES.items()))
 
 
-def transistor_decisions(vcm, name="delay"):
+def transistor_decisions(vcm, name="delay", **parameters):
     """Run the delay row's deck on this netlist."""
-    return read_delay_deck(spice.run_bench("benches/delay.sp", name, vcm=vcm), name)
+    return read_delay_deck(spice.run_bench("benches/delay.sp", name, vcm=vcm, **parameters), name)
 
 
-def transistor_offset(vcm, name="offset"):
+def transistor_offset(vcm, name="offset", **parameters):
     """The offset row's search on this netlist (V), INP - INN where OUT flips.
 
     A search that ends at a bound prints no offset_mv.
     """
-    output = spice.run_bench("benches/offset.sp", name, vcm=vcm)
+    output = spice.run_bench("benches/offset.sp", name, vcm=vcm, **parameters)
     return spice.required(output, ["offset_mv"], name)["offset_mv"] * 1e-3
 
 
 # block simulations
 
-def gains(vcm, name="gains"):
+def gains(vcm, name="gains", **parameters):
     """Preamplifier gain and the core's gm_in/G at DC, clock low."""
-    output = spice.run_bench("benches/gains.sp", name, vcm=vcm)
+    output = spice.run_bench("benches/gains.sp", name, vcm=vcm, **parameters)
     figures = spice.required(output, ["preamp_gain", "core_gain"], name)
     return figures["preamp_gain"], figures["core_gain"]
+
+
+def strobe_time(name="strobe_time", **parameters):
+    """Clock edge to STROBE at rest on the first edge (s)."""
+    output = spice.run_bench("benches/strobe_time.sp", name, **parameters)
+    return spice.required(output, ["strobe_ns"], name)["strobe_ns"] * 1e-9
 
 
 # the parameters that do not depend on the input common mode
@@ -146,23 +152,57 @@ def strobe_time_on_ramp(t_f, growth_time):
     return 0.75 * t_f + growth_time
 
 
-def at_common_mode(base, vcm, seed, name="model", offset=None):
-    """Every model parameter at one common mode; the offset is searched unless given."""
-    timing = base.timing
+def ramp_start(timing):
+    """T_START and T_B (s) of the model from the core's timing on one edge."""
     t_b = strobe_time_on_ramp(timing.t_f, timing.growth_time)
     if timing.strobe - t_b <= timing.edge:
         raise ValueError(f"t_b = {t_b:.3g} s puts the ramp's start before the clock edge")
+    return timing.strobe - timing.edge - t_b, t_b
+
+
+def shared_values(base, seed):
+    """The model parameters that both ranges share, by name."""
+    t_start, t_b = ramp_start(base.timing)
+    return {"T_F": base.timing.t_f, "TAU0": base.timing.tau0, "T_B": t_b, "T_L": base.latch.t_sat,
+            "TAU_L": base.latch.tau_l, "V_L": base.latch.v_knee, "V_SWING": base.timing.swing, "SEED": int(seed)}
+
+
+def at_common_mode(base, vcm, seed, name="model", offset=None):
+    """Every model parameter at one common mode; the offset is searched unless given."""
+    timing = base.timing
+    t_start, t_b = ramp_start(timing)
     preamp_gain, core_gain = gains(vcm, f"{name}_gains")
     if offset is None:
         offset = transistor_offset(vcm, f"{name}_offset")
     return Parameters(
         A_PRE=preamp_gain, GM_IN_OVER_G=core_gain, T_F=timing.t_f, TAU0=timing.tau0,
-        T_START=timing.strobe - timing.edge - t_b, T_B=t_b,
+        T_START=t_start, T_B=t_b,
         T_L=base.latch.t_sat, TAU_L=base.latch.tau_l, V_L=base.latch.v_knee,
         V_SWING=timing.swing, OFFSET=offset, NOISE=base.noise, SEED=int(seed))
 
 
-# the model's own delay
+# the light-load range
+
+LIGHT_LOAD = {"ll": 1}
+LIGHT_PERIOD = 200e-9
+RANGE_NAMES = ("A_PRE", "GM_IN_OVER_G", "T_START", "OFFSET", "NOISE")
+
+
+def light_load(base, vcm, name="light", offset=None):
+    """The model's light-load parameters beside a full-speed set, from the same decks with LL high.
+
+    The core, ramp and latch keep their timing in both ranges, so the ramp's
+    later start is the only change of timing: the strobe's delay at rest with
+    LL high over that with LL low.
+    """
+    preamp_gain, core_gain = gains(vcm, f"{name}_gains", **LIGHT_LOAD)
+    if offset is None:
+        offset = transistor_offset(vcm, f"{name}_offset", **LIGHT_LOAD)
+    later = strobe_time(f"{name}_strobe", **LIGHT_LOAD) - strobe_time(f"{name}_strobe_full")
+    if not (math.isfinite(later) and later > 0):
+        raise ValueError(f"STROBE comes {later:.3g} s later with LL high: the ramp does not wait")
+    return {"A_PRE_LL": preamp_gain, "GM_IN_OVER_G_LL": core_gain, "T_START_LL": ramp_start(base.timing)[0] + later,
+            "OFFSET_LL": offset, "NOISE_LL": noise.simulate(base.timing, f"{name}_noise", **LIGHT_LOAD)["noise_mv"] * 1e-3}
 
 DELAY_BENCH = ROOT / "tb" / "addquen_delay_tb.sv"
 SETTLE_CYCLES = 2
@@ -185,8 +225,10 @@ def edge_delays(output, cycles):
     return max(rise), max(fall)
 
 
-def model_delay(parameters, overdrive, folder, name="model_delay", cycles=8):
-    """Worst of the model's rise and fall delays (s) at the given overdrive (V)."""
-    output = simulate("addquen_delay_tb", [MODEL, DELAY_BENCH], folder, name, parameters,
-                      [f"+overdrive={float(overdrive):.9e}", f"+cycles={int(cycles)}"])
+def model_delay(parameters, overdrive, folder, name="model_delay", cycles=8, light=False):
+    """Worst of the model's rise and fall delays (s) at the given overdrive (V), in either range."""
+    plusargs = [f"+overdrive={float(overdrive):.9e}", f"+cycles={int(cycles)}"]
+    if light:
+        plusargs += ["+light", f"+period={LIGHT_PERIOD:.9e}"]
+    output = simulate("addquen_delay_tb", [MODEL, DELAY_BENCH], folder, name, parameters, plusargs)
     return max(edge_delays(output, cycles))

@@ -58,7 +58,7 @@ def resistor_noise_ratio(frequency, density, resistance, temperature, below=1e5)
     return float(density[low].mean() / math.sqrt(4.0 * BOLTZMANN * temperature * resistance))
 
 
-def simulate(timing, name="noise"):
+def simulate(timing, name="noise", **parameters):
     """Noise figures (mV, nV/rtHz, ns) through the window of the given core timing.
 
     ngspice has no periodic noise analysis and its devices are silent in transient,
@@ -67,7 +67,7 @@ def simulate(timing, name="noise"):
     """
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     sigma = window.sigma_theory(timing.t_f, timing.tau0)
-    output = spice.run_bench("benches/noise.sp", name)
+    output = spice.run_bench("benches/noise.sp", name, **parameters)
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # poly resistors must make noise, else every figure below reads low

@@ -117,8 +117,11 @@ def counts_from_record(bits, indices, inputs, frames):
     return np.array(counts, dtype=int).reshape(inputs, frames)
 
 
-def counts_for_inputs(parameters, inputs_v, folder, frames=1):
-    """Count of ones for each DC input (V), held for `frames` counting windows each, as an array (inputs, frames)."""
+def counts_for_inputs(parameters, inputs_v, folder, frames=1, half_period_ns=None):
+    """Count of ones for each DC input (V), held for `frames` counting windows each, as an array (inputs, frames).
+
+    A half period, where given, runs the model in its light-load range at that clock.
+    """
     inputs_v = checks.series("inputs_v", inputs_v, minimum=1)
     if isinstance(frames, bool) or not isinstance(frames, (int, np.integer)) or frames < 1:
         raise ValueError(f"frames must be a whole number of at least 1, got {frames!r}")
@@ -127,5 +130,6 @@ def counts_for_inputs(parameters, inputs_v, folder, frames=1):
     (folder / "inputs.txt").write_text("".join(f"{value!r}\n" for value in inputs_v.tolist()))
     (record := folder / "record.txt").unlink(missing_ok=True)
     simulate("addquen_sweep_tb", [MODEL, LOGIC, ROOT / "tb" / "addquen_sweep_tb.sv"], folder, "sweep", dict(parameters),
-             [f"+frames={int(frames)}", "+inputs=inputs.txt", f"+record={record.name}"])
+             [f"+frames={int(frames)}", "+inputs=inputs.txt", f"+record={record.name}"]
+             + ([] if half_period_ns is None else ["+light", f"+half_period={float(half_period_ns):.6g}"]))
     return counts_from_record(*read_record(record), len(inputs_v), int(frames))

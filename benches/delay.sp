@@ -3,40 +3,49 @@
 .include spice/addquen.spice
 .include benches/drive.inc
 .param vcm=0.3
+.param ll=0 period=20n
+.param change={2n+period/2+0.5n}
+.csparam tstop={2n+8*period}
+.csparam ll={ll}
 
 * Signs alternate every cycle, so OUT moves at every edge. Edges 2 and 3 are
 * read at 5 mV, edges 6 and 7 at 2 mV, each after a cycle of the same size.
 VSP SP 0 PWL(0 {vcm+0.0025}
-+ 12.5n {vcm+0.0025} 12.6n {vcm-0.0025}
-+ 32.5n {vcm-0.0025} 32.6n {vcm+0.0025}
-+ 52.5n {vcm+0.0025} 52.6n {vcm-0.0025}
-+ 72.5n {vcm-0.0025} 72.6n {vcm+0.001}
-+ 92.5n {vcm+0.001} 92.6n {vcm-0.001}
-+ 112.5n {vcm-0.001} 112.6n {vcm+0.001}
-+ 132.5n {vcm+0.001} 132.6n {vcm-0.001}
++ {change+0*period} {vcm+0.0025} {change+0*period+0.1n} {vcm-0.0025}
++ {change+1*period} {vcm-0.0025} {change+1*period+0.1n} {vcm+0.0025}
++ {change+2*period} {vcm+0.0025} {change+2*period+0.1n} {vcm-0.0025}
++ {change+3*period} {vcm-0.0025} {change+3*period+0.1n} {vcm+0.001}
++ {change+4*period} {vcm+0.001} {change+4*period+0.1n} {vcm-0.001}
++ {change+5*period} {vcm-0.001} {change+5*period+0.1n} {vcm+0.001}
++ {change+6*period} {vcm+0.001} {change+6*period+0.1n} {vcm-0.001}
 + )
 VSN SN 0 PWL(0 {vcm-0.0025}
-+ 12.5n {vcm-0.0025} 12.6n {vcm+0.0025}
-+ 32.5n {vcm+0.0025} 32.6n {vcm-0.0025}
-+ 52.5n {vcm-0.0025} 52.6n {vcm+0.0025}
-+ 72.5n {vcm+0.0025} 72.6n {vcm-0.001}
-+ 92.5n {vcm-0.001} 92.6n {vcm+0.001}
-+ 112.5n {vcm+0.001} 112.6n {vcm-0.001}
-+ 132.5n {vcm-0.001} 132.6n {vcm+0.001}
++ {change+0*period} {vcm-0.0025} {change+0*period+0.1n} {vcm+0.0025}
++ {change+1*period} {vcm+0.0025} {change+1*period+0.1n} {vcm-0.0025}
++ {change+2*period} {vcm-0.0025} {change+2*period+0.1n} {vcm+0.0025}
++ {change+3*period} {vcm+0.0025} {change+3*period+0.1n} {vcm-0.001}
++ {change+4*period} {vcm-0.001} {change+4*period+0.1n} {vcm+0.001}
++ {change+5*period} {vcm+0.001} {change+5*period+0.1n} {vcm-0.001}
++ {change+6*period} {vcm-0.001} {change+6*period+0.1n} {vcm+0.001}
 + )
 
 .control
 save v(clk) v(out) v(vdd) v(xdut.co) v(xdut.con) v(xdut.strobe)
-tran 5p 160n 0 20p
+if ll gt 0
+  option reltol=1e-4
+  tran 1n $&tstop 0 1n
+else
+  tran 5p $&tstop 0 20p
+end
 let half = v(vdd)[0] / 2
 meas tran clock2 when v(clk)=$&half rise=3
 meas tran clock3 when v(clk)=$&half rise=4
 meas tran clock6 when v(clk)=$&half rise=7
 meas tran clock7 when v(clk)=$&half rise=8
-meas tran out2 when v(out)=$&half rise=1 td=42n
-meas tran out3 when v(out)=$&half fall=1 td=62n
-meas tran out6 when v(out)=$&half rise=1 td=122n
-meas tran out7 when v(out)=$&half fall=1 td=142n
+meas tran out2 when v(out)=$&half rise=1 td=$&clock2
+meas tran out3 when v(out)=$&half fall=1 td=$&clock3
+meas tran out6 when v(out)=$&half rise=1 td=$&clock6
+meas tran out7 when v(out)=$&half fall=1 td=$&clock7
 let rise5 = out2 - clock2
 let fall5 = out3 - clock3
 let rise2 = out6 - clock6

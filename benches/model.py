@@ -18,7 +18,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     base = model_params.shared("model")
 
-    errors, errors_2mv, strobe_errors = [], [], []
+    errors, errors_2mv, strobe_errors, light_errors = [], [], [], []
     for vcm in COMMON_MODES:
         tag = f"vcm0p{round(vcm * 10)}"
         parameters = model_params.at_common_mode(base, vcm, seed, f"model_{tag}")
@@ -48,6 +48,22 @@ def main():
         spice.figure(f"gm_in_over_g_{tag}", parameters.GM_IN_OVER_G)
         spice.figure(f"offset_mv_{tag}", parameters.OFFSET * 1e3)
 
+        # light-load range, 5 MHz
+        light = model_params.light_load(base, vcm, f"light_{tag}")
+        (folder / f"model_parameters_light_{tag}.txt").write_text(
+            "".join(f"{key} = {value:.6g}\n" for key, value in light.items()))
+        model_light = model_params.model_delay(dict(parameters.as_dict(), **light), OVERDRIVE, folder,
+                                               f"model_delay_light_{tag}", light=True)
+        transistor_light = model_params.transistor_decisions(vcm, f"transistor_delay_light_{tag}", ll=1,
+                                                             period=model_params.LIGHT_PERIOD)
+        light_errors.append(fits.delay_error_pct([model_light], [transistor_light.delay]))
+        spice.figure(f"ll_model_delay_ns_{tag}", model_light * 1e9)
+        spice.figure(f"ll_transistor_delay_ns_{tag}", transistor_light.delay * 1e9)
+        spice.figure(f"ll_preamp_gain_{tag}", light["A_PRE_LL"])
+        spice.figure(f"ll_offset_mv_{tag}", light["OFFSET_LL"] * 1e3)
+        spice.figure(f"ll_t_start_ns_{tag}", light["T_START_LL"] * 1e9)
+        spice.figure(f"ll_noise_mv_{tag}", light["NOISE_LL"] * 1e3)
+
     timing, latch = base.timing, base.latch
     spice.figure("t_start_ns", parameters.T_START * 1e9)
     spice.figure("t_b_ns", parameters.T_B * 1e9)
@@ -62,6 +78,7 @@ def main():
     spice.figure("delay_error_pct", max(errors))
     spice.figure("delay_2mv_error_pct", max(errors_2mv))
     spice.figure("strobe_2mv_error_pct", max(strobe_errors))
+    spice.figure("ll_delay_error_pct", max(light_errors))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,12 @@
 .include benches/drive.inc
 .include benches/core_load.inc
 .param vcm=0.3
+.param ll=0
+
+* VTEN is a measurement fixture, not part of the IP. With LL high the core's
+* input tail is on only from the clock edge to the decision, and VTEN holds it
+* on here, with the clock low.
+VTEN xdut.ten 0 {vdd}
 
 * differential input at the common mode
 VSN SN 0 {vcm}

@@ -3,18 +3,30 @@
 .include spice/addquen.spice
 .include benches/drive.inc
 .param vcm=0.3 od=25m
+.param ll=0 period=20n
+.param change={2n+period/2+0.5n}
+.csparam tstop={2n+1.6*period}
+.csparam period={period}
+.csparam ll={ll}
+.csparam probe={3n+period+ll*6n}
 
-VSP SP 0 PWL(0 {vcm+od/2} 12.5n {vcm+od/2} 12.6n {vcm-od/2})
-VSN SN 0 PWL(0 {vcm-od/2} 12.5n {vcm-od/2} 12.6n {vcm+od/2})
+VSP SP 0 PWL(0 {vcm+od/2} {change} {vcm+od/2} {change+0.1n} {vcm-od/2})
+VSN SN 0 PWL(0 {vcm-od/2} {change} {vcm-od/2} {change+0.1n} {vcm+od/2})
 
 * The core's differential 1 ns into the second decision differs from sample
-* to sample, so the run shows that the samples differ.
+* to sample, so the run shows that the samples differ. With LL high the ramp
+* starts later, and so does the probe.
 .control
 save v(vdd) v(clk) v(out) v(sp) v(sn) v(xdut.co) v(xdut.con)
-tran 10p 34n 0 20p
+if ll gt 0
+  option reltol=1e-4
+  tran 1n $&tstop 0 1n
+else
+  tran 10p $&tstop 0 20p
+end
 let input = v(sp) - v(sn)
 let core = v(xdut.co) - v(xdut.con)
-meas tran core_second find core at=23n
+meas tran core_second find core at=$&probe
 let core_mv = 1000 * core_second
 print core_mv
 
@@ -27,6 +39,11 @@ let clock = v(clk)
 let rising = (clock[1,npoints-1] ge half) * (clock[0,npoints-2] lt half)
 let edges = floor(mean(rising) * (npoints - 1) + 0.5)
 
+* OUT transitions in each period, from one rising edge to the next
+let high = v(out) ge half
+let toggles = abs(high[1,npoints-1] - high[0,npoints-2])
+let later = time[1,npoints-1]
+
 * OUT 9 ns after each edge, within 20% of the rail that the input calls for
 * A measure that fails keeps the zero set before it, so that edge counts
 * as unmeasured.
@@ -34,13 +51,20 @@ let decisions = 0
 let wrong_decisions = 0
 let zero_inputs = 0
 let unmeasured = 0
+let out_transitions_max = 0
 let k = 1
 while k le edges
   let edge_$&k = 0
   meas tran edge_$&k when v(clk)=$&half rise=$&k
   let edge = edge_$&k
   let unmeasured = unmeasured + (edge le 0)
-  let sample = edge + 9e-9
+  let sample = edge + 0.45 * period
+  let next = edge + period
+  let inside = (later gt edge) * (later le next)
+  let transitions = floor(mean(toggles * inside) * (npoints - 1) + 0.5)
+  if transitions gt out_transitions_max
+    let out_transitions_max = transitions
+  end
   if sample le stop
     meas tran input_$&k find input at=$&edge
     meas tran out_$&k find v(out) at=$&sample
@@ -55,7 +79,7 @@ while k le edges
 end
 
 * A short transient, or an input of exactly zero at an edge, prints no figure.
-if stop lt 33.9e-9
+if stop lt tstop - 1e-10
   echo "error: transient stopped early"
 end
 if decisions eq 0
@@ -67,8 +91,8 @@ end
 if unmeasured gt 0
   echo "error: a clock edge was counted but not measured"
 end
-if (stop ge 33.9e-9) * (decisions gt 0) * (zero_inputs eq 0) * (unmeasured eq 0)
-  print wrong_decisions decisions
+if (stop ge tstop - 1e-10) * (decisions gt 0) * (zero_inputs eq 0) * (unmeasured eq 0)
+  print wrong_decisions decisions out_transitions_max
 end
 .endc
 .end
