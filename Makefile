@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/addquen.toml
 SIM := build/signoff/addquen.sim.function/spec/function/tt_vcm_0.1
 
-.PHONY: test sim signoff layout review review-blocks review-offset review-dr4 review-offset-range crossings plots-sim logic flow delay-curve plots-testmode
+.PHONY: test sim signoff layout review review-blocks review-offset review-dr4 review-offset-range crossings plots-sim logic flow delay-curve plots-testmode power-curve
 include mk/python.mk
 
 test: pytest layout signoff
@@ -46,6 +46,14 @@ plots-sim: $(GDS)
 delay-curve: $(GDS)
 	signoff sim benches/overdrive.toml overdrive --corner tt,ss_cold -j 2 --out build/plots/overdrive
 	$(PYTHON) benches/plot_delay.py build/plots/overdrive/spec/overdrive doc/plots/delay_overdrive.png
+
+# Power against clock rate in both ranges at tt, for the datasheet
+power-curve: $(GDS)
+	signoff sim $(CONFIG) power --corner tt --at ll=0 --at period=20e-9,50e-9,100e-9,200e-9,1e-6 -j 3 --out build/plots/power_full
+	signoff sim $(CONFIG) power --corner tt --at ll=1 --at period=200e-9,500e-9,1e-6 -j 3 --out build/plots/power_light
+	rm -rf build/plots/power && mkdir -p build/plots/power
+	cp -r build/plots/power_full/spec/power/* build/plots/power_light/spec/power/* build/plots/power/
+	$(PYTHON) benches/plot_power.py build/plots/power doc/plots/power_clock.png
 
 # Test-mode count against input for the first mismatch sample at tt
 plots-testmode: $(GDS)

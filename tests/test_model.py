@@ -209,3 +209,40 @@ def test_overdrive_deck_stuck_or_short_output_fails(overdrive_delays, tmp_path, 
         overdrive_delays(*changes)
     log = (tmp_path / "overdrive.log").read_text()
     assert not spice.parse_figures(log, names={f"transistor_delay_ns_{index}" for index in range(9)})
+
+
+# the light-load range: its own gain, offset and ramp start, the shared timing
+
+LIGHT = dict(A_PRE_LL=0.1, GM_IN_OVER_G_LL=1.0, T_START_LL=5.3e-9, OFFSET_LL=1e-3, NOISE_LL=0.0)
+SHARED = {key: BASE[key] for key in ("T_F", "TAU0", "T_B", "T_L", "TAU_L", "V_L", "V_SWING", "SEED")}
+
+
+def test_light_load_settles_above_knee(tmp_path):
+    # 50 mV with A_PRE_LL = 3 clips as the full range does, 5 ns later
+    delay = model_params.model_delay(dict(BASE, **dict(LIGHT, A_PRE_LL=3.0)), 50e-3, tmp_path, light=True)
+    assert delay == pytest.approx(5.3e-9 + 1.0e-9 + 0.4e-9, abs=1e-15)
+
+
+def test_light_load_takes_its_own_gain_and_offset(tmp_path):
+    # A_PRE_LL = 0.1 gives A_s = 6.8, and OFFSET_LL = 1 mV leaves 4 mV before
+    # a rise and 6 mV before a fall. The full range's gain or offset would
+    # give 205 and no offset, both rails past V_L at 1.7 ns after the start.
+    gain = parameters(A_PRE=0.1).gain_at_strobe()
+    output = model_params.simulate("addquen_delay_tb", [model_params.MODEL, model_params.DELAY_BENCH], tmp_path,
+                                   "light", dict(BASE, **LIGHT), ["+overdrive=5e-3", "+cycles=8", "+light",
+                                                                  "+period=200e-9"])
+    rise, fall = model_params.edge_delays(output, 8)
+    for delay, held in ((rise, 4e-3), (fall, 6e-3)):
+        assert delay == pytest.approx(6.7e-9 + 0.1e-9 * math.log(0.1 / (gain * held)), abs=2e-15)
+
+
+def test_light_load_runs_without_the_full_range_set(tmp_path):
+    delay = model_params.model_delay(dict(SHARED, **dict(LIGHT, A_PRE_LL=3.0)), 50e-3, tmp_path, light=True)
+    assert delay == pytest.approx(6.7e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("name", list(LIGHT))
+def test_light_load_stops_on_a_missing_parameter(tmp_path, name):
+    values = {key: value for key, value in dict(BASE, **LIGHT).items() if key != name}
+    with pytest.raises(SimulationError, match=f"FATAL.*parameter {name} is not set"):
+        model_params.model_delay(values, 5e-3, tmp_path, light=True)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from addquen import spice, window
-from benches import plots
+from benches import plot_power, plots
 
 GARBLED = (ValueError, spice.SpiceError)
 
@@ -201,3 +201,34 @@ def test_mean_sigma_keeps_sign():
 def test_mean_sigma_garbled(values):
     with pytest.raises(ValueError):
         plots.mean_sigma(values)
+
+
+# power against clock rate
+
+def power_runs(folder, runs):
+    for name, power in runs.items():
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text(f"power_uw = {power}\n")
+    return folder
+
+
+def test_power_points_known_answer(tmp_path):
+    folder = power_runs(tmp_path, {"tt_ll_0.0_period_2e-08": 230.0, "tt_ll_1.0_period_2e-07": 22.0,
+                                   "tt_ll_0.0_period_2e-07": 40.0})
+    assert plot_power.points(folder) == [(0, pytest.approx(5e6), 40.0), (0, pytest.approx(50e6), 230.0),
+                                         (1, pytest.approx(5e6), 22.0)]
+
+
+@pytest.mark.parametrize("runs", [
+    {"tt_ll_0.0_period_2e-08": 230.0},
+    {"tt_ll_0.0_period_2e-08": 230.0, "ss_hot_ll_1.0_period_2e-07": 22.0},
+    {"tt_ll_0.0_period_2e-08": 230.0, "tt_ll_1.0_period_2e-07": "failed"},
+])
+def test_power_points_garbled(tmp_path, runs):
+    with pytest.raises(ValueError):
+        plot_power.points(power_runs(tmp_path, runs))
+
+
+def test_power_points_missing_folder(tmp_path):
+    with pytest.raises(ValueError):
+        plot_power.points(tmp_path / "none")
