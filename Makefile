@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/addquen.toml
 SIM := build/signoff/addquen.sim.function/spec/function/tt_vcm_0.1
 
-.PHONY: test sim signoff layout review review-blocks review-offset review-dr4 review-offset-range crossings plots-sim logic flow delay-curve plots-testmode power-curve
+.PHONY: test sim signoff layout review review-blocks review-offset review-offset-ll review-dr4 review-offset-range crossings plots-sim logic flow delay-curve plots-testmode power-curve
 include mk/python.mk
 
 test: pytest layout signoff
@@ -96,6 +96,11 @@ review-blocks: $(GDS)
 review-offset: $(GDS)
 	-signoff sim $(CONFIG) offset offset_cycles --corner ss_hot --samples 3 --at vcm=0.3 --out $(REVIEW)/offset
 	$(PYTHON) benches/compare_offsets.py $(REVIEW)/offset/spec
+
+# The same with LL high, the three cycles at 5 MHz
+review-offset-ll: $(GDS)
+	-signoff sim $(CONFIG) offset offset_cycles --corner ss_hot --samples 3 --at vcm=0.3 --at ll=1 --at period=200e-9 --out $(REVIEW)/offset_ll
+	$(PYTHON) benches/compare_offsets.py $(REVIEW)/offset_ll/spec
 
 # The function bench on a copy whose preamp tail mirror is 3% high
 review-dr4:

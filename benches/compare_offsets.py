@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from addquen import spice  # noqa: E402
 
 
-def offsets(folder):
-    runs = sorted(Path(folder).glob("*sample_*/run.log"))
+def offsets(folder, names=None):
+    runs = sorted(run for run in Path(folder).glob("*sample_*/run.log") if names is None or run.parent.name in names)
     if not runs:
         raise spice.SpiceError(f"no sample runs under {folder}")
     # the search's own measures print once per step, so only the result line is read
@@ -20,8 +20,10 @@ def offsets(folder):
 
 
 def main(spec):
-    edge = offsets(Path(spec) / "offset")
+    # the offset bench also runs its light-load row's samples, which the
+    # three-cycle search has no partner for unless it ran at the same place
     cycles = offsets(Path(spec) / "offset_cycles")
+    edge = offsets(Path(spec) / "offset", set(cycles))
     if set(edge) != set(cycles):
         raise spice.SpiceError("the two searches ran different samples")
     worst = 0.0

@@ -1,4 +1,5 @@
 Addquen preamplifier differential gain into the core, at low frequency
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/addquen_bias.spice
 
 .param vcm=0.3 ll=0
@@ -17,8 +18,10 @@ RN SN INN 1k
 
 * The core's tail gate sits on the bias bank's rest level, as the ramp holds it
 * with the clock low.
-* light-load select, a logic level from the controller
-VLL LL 0 {ll*vdd}
+* light-load select through a kit inverter, as from the controller
+VBENCH BENCH 0 {vdd}
+VLLS LLS 0 {vdd*(1-ll)}
+XLLD LLS VSS VSS BENCH BENCH LL sky130_fd_sc_hd__inv_2
 
 XBIAS VDD VSS IREF LL NCAS PB PC VREST NBP PBP addquen_bias
 XPRE VDD VSS INP INN PO PON NBP NCAS PBP LL addquen_preamp

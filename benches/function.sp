@@ -71,7 +71,8 @@ let clock = v(clk)
 let rising = (clock[1,npoints-1] ge half) * (clock[0,npoints-2] lt half)
 let edges = floor(mean(rising) * (npoints - 1) + 0.5)
 
-* OUT transitions in each period, from one rising edge to the next
+* OUT transitions in each period, from one rising edge to the next. The first
+* period is left out, because OUT may leave its power-up level there too.
 let high = v(out) ge half
 let toggles = abs(high[1,npoints-1] - high[0,npoints-2])
 let later = time[1,npoints-1]
@@ -94,7 +95,7 @@ while k le edges
   let next = edge + period
   let inside = (later gt edge) * (later le next)
   let transitions = floor(mean(toggles * inside) * (npoints - 1) + 0.5)
-  if transitions gt out_transitions_max
+  if (transitions gt out_transitions_max) * (k gt 1)
     let out_transitions_max = transitions
   end
   if sample le stop

@@ -3,6 +3,10 @@
 .include spice/addquen.spice
 .include benches/drive.inc
 .param vcm=0.3 vin=0 vos=0
+.param ll=0 period=20n
+.csparam ll={ll}
+.csparam read={2n+2.4*period-0.1n}
+.csparam stop={2n+2.4*period}
 
 * vos adds a known offset at the input, to show a search that runs out of range
 VSP SP 0 {vcm+(vin+vos)/2}
@@ -19,8 +23,13 @@ while step < 14
   let middle = (low + high) / 2
   alterparam vin = $&middle
   reset
-  tran 5p 50n 0 20p
-  meas tran level find v(out) at=49.9n
+  if ll gt 0
+    option reltol=1e-4
+    tran 1n $&stop 0 1n
+  else
+    tran 5p $&stop 0 20p
+  end
+  meas tran level find v(out) at=$&read
   if level > v(vdd)[0] / 2
     let high = middle
   else

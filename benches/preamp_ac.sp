@@ -3,7 +3,7 @@ Addquen preamplifier gain and bandwidth into the core
 .include spice/addquen.spice
 .include benches/drive.inc
 
-.param vcm=0.3
+.param vcm=0.3 ll=0
 
 * differential input at the common mode, clock low at the operating point
 VCM CM 0 {vcm}

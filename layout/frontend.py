@@ -11,7 +11,7 @@ SIZES = {
     "preamp_input": dict(w=8.0, l=0.5, fingers=8),
     "preamp_sink": dict(w=9.6, l=4.0, fingers=2),
     "preamp_cascode": dict(w=4.0, l=0.15),
-    "preamp_load": dict(w=0.69, l=37.0, segments=7),
+    "preamp_load": dict(w=0.69, l=37.0, segments=9),
     "preamp_switch": dict(w=8.0, l=0.15),
     "core_load": dict(w=0.69, l=20.0),
     "core_input": dict(w=1.0, l=0.5),

@@ -22,23 +22,27 @@ XNC2 PO NCAS FP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XR1 TOPN PON VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; 18 kOhm, gain near 3.3
 XR2 TOPP PO VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; matched to XR1
 
-* light-load segments, seven units like XR1 per side
-* With LL high the currents fall by 8, so the loads grow by 8 to hold the gain
-* and the output common mode.
+* light-load segments, nine units like XR1 per side
+* With LL high the tail and the sinks fall by about 9, and the loads grow by 10
+* to hold the gain and the output common mode.
 XRN1 LN1 TOPN VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; unit of XR1
-XRN2 LN2 LN1 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRN3 LN3 LN2 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRN4 LN4 LN3 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRN5 LN5 LN4 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRN6 LN6 LN5 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRN7 VDD LN6 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRP1 LP1 TOPP VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRP2 LP2 LP1 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRP3 LP3 LP2 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRP4 LP4 LP3 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRP5 LP5 LP4 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRP6 LP6 LP5 VSS sky130_fd_pr__res_high_po w=0.69 l=37
-XRP7 VDD LP6 VSS sky130_fd_pr__res_high_po w=0.69 l=37
+XRN2 LN2 LN1 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRN3 LN3 LN2 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRN4 LN4 LN3 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRN5 LN5 LN4 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRN6 LN6 LN5 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRN7 LN7 LN6 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRN8 LN8 LN7 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRN9 VDD LN8 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRP1 LP1 TOPP VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRP2 LP2 LP1 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRP3 LP3 LP2 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRP4 LP4 LP3 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRP5 LP5 LP4 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRP6 LP6 LP5 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRP7 LP7 LP6 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRP8 LP8 LP7 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
+XRP9 VDD LP8 VSS sky130_fd_pr__res_high_po w=0.69 l=37 ; as XRN1
 XSN TOPN LL VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; shorts the segments with LL low, 2% of the load
 XSP TOPP LL VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to XSN
 
