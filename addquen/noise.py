@@ -31,6 +31,21 @@ def window_noise_rms(frequency, density, sigma):
     return float(math.sqrt(np.trapezoid(density**2 * weight, frequency)))
 
 
+def referred_window_noise(frequency, input_density, output_density, sigma):
+    """RMS input noise (V): the output density through the window of sigma (s), over the gain at the lowest frequency.
+
+    The comparator decides on a slow input, so its noise is referred through
+    the DC gain. Dividing the output by the gain at each frequency instead
+    would blow the noise up wherever the preamplifier's pole falls inside the
+    window's band, which it does in the light-load range.
+    """
+    frequency, input_density = checks.curve("frequency", frequency, "input density", input_density)
+    _, output_density = checks.pair("frequency", frequency, "output density", output_density)
+    if not (input_density[0] > 0 and np.all(np.isfinite(output_density))):
+        raise ValueError("the input density at the lowest frequency must be positive and the output finite")
+    return window_noise_rms(frequency, output_density, sigma) * input_density[0] / output_density[0]
+
+
 def read_inoise(path):
     """Frequency (Hz) and density from `wrdata FILE` of one noise spectrum, such as inoise_spectrum (V/rtHz).
 
@@ -80,7 +95,10 @@ def simulate(timing, name="noise", **parameters):
         raise ValueError(f"res_high_po makes {ratio:.2f} of its thermal noise in .noise")
 
     frequency, density = read_inoise(folder / "noise_core.txt")
-    total = window_noise_rms(frequency, density, sigma)
+    output_frequency, output = read_inoise(folder / "noise_core_output.txt")
+    if not np.allclose(frequency, output_frequency):
+        raise ValueError("the core's input and output noise spectra have different frequencies")
+    total = referred_window_noise(frequency, density, output, sigma)
     frequency, density = read_inoise(folder / "noise_preamp.txt")
     preamp = window_noise_rms(frequency, density, sigma)
     white = float(density[(frequency >= 1e7) & (frequency <= 1e8)].mean())

@@ -10,6 +10,11 @@
 VSP SP 0 {vcm}
 VSN SN 0 {vcm}
 
+* VDEC is a measurement fixture, not part of the IP. It holds the done latch
+* clear, so the tail stays full after the sense stage decides and the core
+* grows far enough for its growth fit, as it did before the done latch.
+VDEC xdut.dec 0 0
+
 .control
 save v(vdd) v(rt) v(clk) v(xdut.strobe) v(xdut.co) v(xdut.con) v(xdut.xlatch.dp) v(xdut.xlatch.dn) v(xdut.tailg) v(xdut.xcore.ct) i(vrt)
 compose charges values 1e-18 1e-19 1e-20

@@ -35,6 +35,7 @@ alter rn noisy = 0
 noise v(xdut.co,xdut.con) vin dec 20 1k 100g
 setplot noise1
 wrdata noise_core.txt inoise_spectrum
+wrdata noise_core_output.txt onoise_spectrum
 
 noise v(xdut.po,xdut.pon) vin dec 20 1k 100g
 setplot noise3

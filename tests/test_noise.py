@@ -5,7 +5,7 @@ import pytest
 from scipy.special import erfcx
 
 from addquen import spice
-from addquen.noise import read_inoise, window_noise_rms
+from addquen.noise import read_inoise, referred_window_noise, window_noise_rms
 
 SIGMA = 0.22e-9
 BOLTZMANN = 1.380649e-23
@@ -141,3 +141,32 @@ def test_resistor_noise_ratio_garbled():
         resistor_noise_ratio(frequency[:-1], density, 10e3, 300.15)
     with pytest.raises(ValueError):
         resistor_noise_ratio(frequency + 1e6, density, 10e3, 300.15)
+
+
+# noise referred through the DC gain
+
+def test_referred_noise_takes_the_dc_gain():
+    # flat 100 nV/rtHz at the output behind a gain of 10 with a 30 MHz pole:
+    # through the DC gain it is 10 nV/rtHz over the window's band, 0.25 mV,
+    # while dividing by the rolled-off gain at each frequency reads 17 times that
+    frequency = grid()
+    gain = 10.0 / np.sqrt(1.0 + (frequency / 30e6) ** 2)
+    output = np.full_like(frequency, 100e-9)
+    referred = referred_window_noise(frequency, output / gain, output, SIGMA)
+    assert referred == pytest.approx(10e-9 * math.sqrt(noise_bandwidth(SIGMA)), rel=0.01)
+    assert window_noise_rms(frequency, output / gain, SIGMA) == pytest.approx(17.1 * referred, rel=0.02)
+
+
+@pytest.mark.parametrize("change", ["short", "zero", "nan"])
+def test_referred_noise_garbled(change):
+    frequency = grid()
+    output = np.full_like(frequency, 100e-9)
+    inputs = output / 10.0
+    if change == "short":
+        output = output[:-1]
+    elif change == "zero":
+        inputs = np.where(frequency < 2e3, 0.0, inputs)
+    else:
+        output = np.where(frequency > 1e9, np.nan, output)
+    with pytest.raises(ValueError):
+        referred_window_noise(frequency, inputs, output, SIGMA)
