@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/addquen.toml
 SIM := build/signoff/addquen.sim.function/spec/function/tt_vcm_0.1
 
-.PHONY: test sim signoff layout review review-blocks review-offset review-offset-ll review-dr4 review-offset-range crossings plots-sim logic flow delay-curve plots-testmode power-curve
+.PHONY: test sim signoff layout review review-blocks review-offset review-offset-ll review-bias-lines review-dr4 review-offset-range crossings crossings-ll plots-sim logic flow delay-curve plots-testmode power-curve
 include mk/python.mk
 
 test: pytest layout signoff
@@ -49,7 +49,7 @@ delay-curve: $(GDS)
 
 # Power against clock rate in both ranges at tt, for the datasheet
 power-curve: $(GDS)
-	signoff sim $(CONFIG) power --corner tt --at ll=0 --at period=20e-9,50e-9,100e-9,200e-9,1e-6 -j 3 --out build/plots/power_full
+	signoff sim $(CONFIG) power --corner tt --at ll=0 --at period=20e-9,50e-9,100e-9,200e-9 -j 3 --out build/plots/power_full
 	signoff sim $(CONFIG) power --corner tt --at ll=1 --at period=200e-9,500e-9,1e-6 -j 3 --out build/plots/power_light
 	rm -rf build/plots/power && mkdir -p build/plots/power
 	cp -r build/plots/power_full/spec/power/* build/plots/power_light/spec/power/* build/plots/power/
@@ -102,6 +102,13 @@ review-offset-ll: $(GDS)
 	-signoff sim $(CONFIG) offset offset_cycles --corner ss_hot --samples 3 --at vcm=0.3 --at ll=1 --at period=200e-9 --out $(REVIEW)/offset_ll
 	$(PYTHON) benches/compare_offsets.py $(REVIEW)/offset_ll/spec
 
+# Each bias line's shift from its DC point and its ripple under the clock, in
+# both ranges, at tt and ss_hot
+review-bias-lines: $(GDS)
+	signoff sim $(CONFIG) bias_clocked --corner tt,ss_hot --at ll=0 --at period=20e-9 --out $(REVIEW)/bias_lines
+	signoff sim $(CONFIG) bias_clocked --corner tt,ss_hot --at ll=1 --at period=200e-9 --out $(REVIEW)/bias_lines_ll
+	@grep -H -E "^[a-z]+_(shift|ripple)_mv" $(REVIEW)/bias_lines*/spec/*/*/run.log | sed 's|$(REVIEW)/||; s|/spec/bias_clocked/| |; s|/run.log:| |'
+
 # The function bench on a copy whose preamp tail mirror is 3% high
 review-dr4:
 	rm -rf $(REVIEW)/dr4 && mkdir -p $(REVIEW)/dr4
@@ -129,3 +136,7 @@ crossings: $(GDS)
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed in$$failed"; exit 1; fi
+
+# The whole-circuit function and delay benches at the crossings with LL high at 5 MHz
+crossings-ll: $(GDS)
+	signoff sim benches/crossings.toml function delay --corner $(CROSSINGS) --at ll=1 --at period=200e-9 --out build/crossings/light_load

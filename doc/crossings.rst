@@ -170,3 +170,44 @@ crossings. At fs_hot the tail already conducts at its rest level, so G starts
 near zero and t_f stretches to 1.43 ns (2.53 ns on the 22 ns edge of the
 earlier ramp bench). The core then holds only 8 times the input at STROBE.
 The attempts on strobe tracking record what was tried.
+
+Light-load range
+----------------
+
+The function and delay benches ran once more at the seven crossings with LL
+high at 5 MHz (``make crossings-ll``, preamplifier and core extracted). Every
+crossing decides the function pattern right at both common-mode ends, with
+one OUT transition per period at most. The block benches at the crossings
+ran with LL low only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Wrong decisions (vcm 0.1, 0.5 V)
+     - Delay at 5 mV (ns)
+   * - ff_hot_low
+     - 0, 0
+     - 6.32
+   * - ss_cold_rc_low
+     - 0, 0
+     - 7.62
+   * - ff_cold_rc_high
+     - 0, 0
+     - 9.11
+   * - sf_cold
+     - 0, 0
+     - 8.87
+   * - sf_hot
+     - 0, 0
+     - 6.73
+   * - fs_cold
+     - 0, 0
+     - 6.93
+   * - fs_hot
+     - 0, 0
+     - 4.66
+
+The slowest crossing, ff_cold_rc_high, is slow because its ramp start delay
+is longest there: the delay element's current is set by the reference line,
+and its MIM capacitor is high.

@@ -29,7 +29,11 @@ Pins
        about 1 kOhm
    * - CLK
      - input
-     - 50 MHz clock, full swing. The decision is made on the rising edge
+     - 50 MHz clock with LL low, 1 to 5 MHz with LL high, full swing. The
+       decision is made on the rising edge
+   * - LL
+     - input
+     - Light-load range, 1.8 V logic level, high for clocks of 1 to 5 MHz
    * - IREF
      - input
      - 10 uA reference current into the pin
@@ -459,11 +463,94 @@ signoff/frontend.toml``).
    * - Cell
      - Area (um2)
    * - addquen_preamp
-     - 2090
+     - 2551
    * - addquen_core
-     - 604
+     - 627
 
 .. image:: plots/layout_frontend.png
+
+Light-load range
+----------------
+
+At light load the power controller slows its clock, and LL high lets the
+comparator follow it with about an eighth of its supply current. The preamp's
+tail and sinks fall by about 9 and its loads grow by 10 (nine res_high_po
+units per side, shorted with LL low), so its gain holds. The bias lines that
+set the ramp and strobe keep their voltage, because each of their legs and
+diodes is eight identical fingers and seven of each switch off together. The
+core, ramp, strobe and latch keep their 50 MHz timing. The core's input tail
+keeps its full current, but only from the rising edge to the decision, and
+the ramp starts about 5 ns after the edge so that the tail's kick on PO and
+PON has settled. A done latch, set by the decision and cleared while CLK is
+low, rests the ramp and holds STROBE until CLK falls, in both ranges, so each
+clock gives exactly one decision.
+
+LL may change while the clock runs, and the test-mode logic needs no reset.
+Decisions are right from 1 us after a change. The bias lines take longer to
+settle fully (over 2 us for PC after LL rises), which moves the decision
+delay and the supply current for the first cycles only.
+
+Figures with LL high are from ``signoff run signoff/addquen.toml`` (CI) at
+5 MHz unless another clock is named, with the preamplifier and core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Value
+     - Where
+   * - Wrong decisions, function pattern, vcm 0.1 and 0.5 V
+     - 0
+     - LL_FUNCTION
+     - every corner
+   * - Wrong decisions at 1 MHz
+     - 0
+     - LL_FUNCTION_1MHZ
+     - tt, ss_hot
+   * - OUT transitions in one clock period
+     - at most 1
+     - LL_DECISIONS
+     - every corner, both ranges
+   * - Decision delay at 5 mV
+     - 30 ns
+     - LL_DELAY
+     - worst corner
+   * - Supply power at 5 MHz, 1.8 V, 27 C
+     - 30 uW
+     - LL_POWER
+     - tt
+   * - Input offset, sigma of 40 samples, vcm 0.3 V
+     - 6 mV
+     - LL_OFFSET
+     - ss_cold, ss_hot
+   * - Yield at +-25 mV, 40 samples, vcm 0.3 V
+     - 40 of 40
+     - LL_YIELD
+     - ss_cold, ss_hot
+   * - Wrong decisions from 1 us after LL turns over, either way
+     - 0
+     - LL_MODE
+     - every corner
+   * - OUT held after a +-5 mV input reverses in the high half, 1 MHz
+     - 0 changes
+     - LL_REVERSE
+     - every corner
+   * - Model delay at 5 mV against the transistors
+     - 15%
+     - LL_MODEL
+     - each corner
+   * - Test-mode offset at 5 MHz against the transistor offset, model with
+       the logic
+     - 1 mV
+     - LL_TESTMODE
+     - tt, ss_hot, 2 samples
+
+.. image:: plots/power_clock.png
+
+The plot shows the supply power against the clock rate in both ranges at tt
+(``make power-curve``, POWER_RUN).
 
 How it works
 ------------

@@ -364,6 +364,117 @@ the CI run named in the README unless another run is named.
      - ``make sim`` in a fresh clone
      - Draws the two blocks, then 0 wrong decisions at tt, in 50 s.
 
+Light-load range
+----------------
+
+The light-load range (LL high, 1 to 5 MHz) was reviewed by reading and hand
+calculation before any design work, and that review showed three faults,
+LL-1 to LL-3. Once the circuits ran, a reviewer with no part in designing
+them worked cases through them on scratch decks, and the designers' own runs
+turned up five more points. Figures are from the schematic bias bank, ramp
+and latch with the preamplifier and core extracted, from the CI run named in
+the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 26 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure on this design
+   * - LL-1. Resting the ramp after the decision drops STROBE while CLK is
+       high, so the ramp restarts and decides some 58 times in a 100 ns
+       high half.
+     - high
+     - A done latch, set by the sense stage's first set or reset (DEC) and
+       cleared only while CLK is low, rests the ramp and holds STROBE high
+       until CLK falls. It runs in both ranges.
+     - ``decisions_per_cycle`` and ``ll_decisions_per_cycle`` (every
+       corner, CI); ``ll_reverse``, a +-5 mV input reversed in the middle of
+       the high half at 1 MHz, and ``ll_strobe_per_cycle`` (every corner,
+       CI); the planted fault ``done_latch_clock_phase``
+     - At most one OUT transition per period in both ranges, no OUT change
+       after the reversal, one STROBE rise per high half at every corner.
+       The planted done latch cleared by the wrong clock phase strobes 131
+       to 334 times per high half.
+   * - LL-2. Dividing the core's input tail by 8 refers the cross-coupled
+       pair's mismatch to the input by G/gm_in = 7, some 10 mV of offset.
+     - high
+     - The input tail keeps its full current, switched on at the rising
+       edge (XNEN on TEN) and off by the done latch, and the ramp starts
+       about 5 ns after the edge with LL high.
+     - ``ll_offset_sigma`` (ss_cold and ss_hot, CI); ``ll_tail`` (the tail
+       current at the ramp start in both ranges)
+     - See the README for the offset sigma. The tail carries 96 to 99% of
+       its 50 MHz current at the ramp start, 15.4 to 16.7 uA.
+   * - LL-3. Dividing the legs of the lines that set the ramp's timing
+       stretches t_f to 8 ns and leaves the core short of -G.
+     - medium
+     - Every full-speed leg (PB, PC, VREST) and its diode are eight
+       identical fingers, seven of each switched off together with LL high.
+     - ``bias`` at all four corners, every line in both ranges
+       (``make review-blocks``)
+     - Largest full-speed line shift across the ranges 0.09 mV (tt), 1.51
+       (ss_cold), 1.86 (ss_hot), 1.43 (ff_cold), against 10 mV. t_b/t_f with
+       LL high was not run on the ramp bench; the model's ramp start with LL
+       high comes from ``strobe_time`` in both ranges.
+   * - After LL turns over, the bias lines take 1 to over 2 us to settle
+       within 1 mV (PC slowest), against the 20 to 90 ns that the review of
+       the plan found. The preamplifier's lines NBP and PBP carry large
+       gates on legs of 0.13 to 0.14 uA, and switching seven fingers moves
+       their channel charge onto PB and PC. Found by the reviewer: at tt,
+       PB 40 mV off and the preamplifier's output common mode at 0.6 V at
+       the first edge after LL rises, power at 47 uW for that cycle.
+     - medium
+     - None yet. A precharge of each line to its level in the other range,
+       or a boost current for a few hundred ns after an LL edge, would cut
+       the settling. Every decision is right from 1 us after the change.
+     - ``ll_mode_change`` and ``ll_mode_change_undecided`` (every corner,
+       both directions, CI), whose deck prints each line's settling time
+     - 0 wrong decisions and 0 undecided cycles at every corner. Settling
+       of the slowest line over 2 us after LL rises at tt (PC), 1.2 us after
+       it falls at tt.
+   * - Switching the core's input tail on pulls its channel charge from the
+       reference line, which rose some 30 mV and left the light-load tail
+       20% high at the ramp start.
+     - medium
+     - XNDM, a third of XNIT's area on the inverse of TEN, gives the charge
+       back at the same moment.
+     - ``ll_tail`` at every corner
+     - Tail at 96 to 99% of its 50 MHz current at the ramp start.
+   * - With LL high the ramp source restarts from triode at each edge and
+       pulls PB down by 8 mV, so the ramp runs 3% fast.
+     - low
+     - XPDM, a third of XPS1, turns on as the source restarts.
+     - ``ll_tail``, ``ll_delay`` (CI)
+     - Light-load delay 6.6 to 10.1 ns against the 30 ns row.
+   * - The preamplifier's pole with LL high is 3.4 to 6.9 ns, not the plan's
+       1 to 2 ns, so it is still settling at the 5 ns ramp start.
+     - low
+     - None needed: the preamplifier is within 2 to 5% of its settled
+       output at the ramp start, and the light-load offset and delay rows
+       hold.
+     - ``preamp_ac`` with ll=1 at all four corners; ``ll_tail``
+     - 4.9 ns at tt, 6.9 ns at ss_hot.
+   * - The noise estimate divided the core's output noise by the gain at
+       each frequency. With the light-load preamplifier's pole inside the
+       window's band this read 5.2 mV with LL high at tt.
+     - medium
+     - The window-weighted output noise is referred to the input through
+       the DC gain, as a slow input sees it.
+     - ``noise`` and ``model`` (CI); ``tests/test_noise.py``
+     - 0.42 mV with LL high and 0.38 mV at 50 MHz at tt (0.50 mV at 50 MHz
+       with the old referral).
+   * - The model's core growth fit stopped short once the done latch rested
+       the ramp right after the decision.
+     - low
+     - The core timing deck holds DEC low through a fixture, so the tail
+       stays full, as before the done latch.
+     - ``model`` (CI)
+     - Growth fit at every corner; model_delay within 1% at tt.
+
 Self-biased blocks and feedback
 -------------------------------
 

@@ -279,3 +279,44 @@ Dither steps on the input's breakpoints
   with a timestep too small (tt, nominal devices). It now changes at 12.55 ns,
   still half a nanosecond after the falling clock edge, and runs at every
   corner.
+
+Long steps in the light-load decks
+  A 10 ps step over 4 us of the function pattern at 5 MHz took 4 minutes per
+  run. A 1 ns or 200 ps maximum step at the default reltol gave 10 to 13
+  wrong decisions of 21 at tt, because the core's few millivolts ride on a
+  common mode that sets the step control's tolerance. The light-load decks
+  now take a 1 ns maximum step with reltol 1e-4, which gave every OUT edge
+  within 1 ps of the 10 ps run and took 12 s (tt, schematic).
+
+A dead preamplifier that still passed
+  The first cut of the light-load range ran the preamplifier's 50 MHz
+  currents into its eightfold loads, so PO and PON sat near 0.1 V and the
+  core's input pair was off. The light-load function bench still read 0
+  wrong at tt, and the offset search found no crossing at ss_hot. The bias
+  bank now divides the preamplifier's legs with LL high, and the light-load
+  rows run at every corner and both common-mode ends.
+
+Noise referred through a rolled-off gain
+  The noise estimate divided the core's output noise by the gain at each
+  frequency before the window weighting. With LL high the preamplifier's
+  pole (about 5 ns) lies inside the window's band, and the estimate read
+  5.2 mV at tt, which made the model decide 5 mV inputs wrongly. The
+  window-weighted output noise is now referred through the DC gain (0.42 mV
+  with LL high, 0.38 mV at 50 MHz, tt).
+
+Core growth cut short by the done latch
+  The model's core timing fits the core's growth from 30 to 100 mV at full
+  tail. Once the done latch rested the ramp right after the decision, no
+  growth run reached 100 mV at tt. The core timing deck now holds DEC low
+  through a fixture, so the tail stays full as before.
+
+A planted fault that stopped applying
+  The planted ramp capacitor fault kept context lines that the light-load
+  ramp changed (XNI1's gate), so it applied only with fuzz. Its patch was
+  made again from the new ramp.
+
+Too few edges at 1 MHz
+  The function pattern holds +300 mV for 1 us, which is one period at 1 MHz,
+  so the 1 MHz run had 17 edges and the deck's check for 20 printed no
+  figure. The check now asks for the 17 edges that the pattern has at any
+  clock.

@@ -152,7 +152,12 @@ count against input. Each committed plot was made by its target.
 
 `make review` runs the block benches of the design review, and
 `make review-offset-range` shows the offset search failing on an input beyond
-its range. `make crossings` runs each block's shortest bench and the function
+its range. `make review-offset-ll` compares the two offset searches with LL
+high, and `make review-bias-lines` prints each bias line's shift and ripple
+under the clock in both ranges. `make power-curve` draws
+`doc/plots/power_clock.png`, power against clock rate in both ranges at tt,
+and `make crossings-ll` runs the function and delay benches at the crossings
+with LL high. `make crossings` runs each block's shortest bench and the function
 and delay benches once at the corner crossings of `benches/crossings.toml`,
 outside CI, and `doc/crossings.rst` records that run.
 
