@@ -208,6 +208,6 @@ ran with LL low only.
      - 0, 0
      - 4.66
 
-The slowest crossing, ff_cold_rc_high, is slow because its ramp start delay
-is longest there: the delay element's current is set by the reference line,
-and its MIM capacitor is high.
+The slowest crossing, ff_cold_rc_high, has the high MIM capacitance that
+sets the ramp start delay, but its waveforms were not read, so that is the
+likely cause only.

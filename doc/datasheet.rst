@@ -503,54 +503,54 @@ extracted.
      - Where
    * - Wrong decisions, function pattern, vcm 0.1 and 0.5 V
      - 0
-     - LL_FUNCTION
+     - 0
      - every corner
    * - Wrong decisions at 1 MHz
      - 0
-     - LL_FUNCTION_1MHZ
+     - 0
      - tt, ss_hot
    * - OUT transitions in one clock period
      - at most 1
-     - LL_DECISIONS
+     - 1
      - every corner, both ranges
    * - Decision delay at 5 mV
      - 30 ns
-     - LL_DELAY
+     - 10.1 ns (ss_cold), 6.9 ns (tt)
      - worst corner
    * - Supply power at 5 MHz, 1.8 V, 27 C
      - 30 uW
-     - LL_POWER
+     - 27.6 uW
      - tt
    * - Input offset, sigma of 40 samples, vcm 0.3 V
      - 6 mV
-     - LL_OFFSET
+     - 5.42 mV (ss_cold), 4.16 mV (ss_hot)
      - ss_cold, ss_hot
    * - Yield at +-25 mV, 40 samples, vcm 0.3 V
      - 40 of 40
-     - LL_YIELD
+     - 40 of 40
      - ss_cold, ss_hot
    * - Wrong decisions from 1 us after LL turns over, either way
      - 0
-     - LL_MODE
+     - 0, and no undecided cycle
      - every corner
    * - OUT held after a +-5 mV input reverses in the high half, 1 MHz
      - 0 changes
-     - LL_REVERSE
+     - 0
      - every corner
    * - Model delay at 5 mV against the transistors
      - 15%
-     - LL_MODEL
+     - 0, and no undecided cycleL
      - each corner
    * - Test-mode offset at 5 MHz against the transistor offset, model with
        the logic
      - 1 mV
-     - LL_TESTMODE
+     - 0.08 mV
      - tt, ss_hot, 2 samples
 
 .. image:: plots/power_clock.png
 
 The plot shows the supply power against the clock rate in both ranges at tt
-(``make power-curve``, POWER_RUN).
+(``make power-curve``, schematic bias bank, ramp and latch, preamplifier and core extracted).
 
 How it works
 ------------

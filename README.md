@@ -43,7 +43,7 @@ the row names, with its place in parentheses.
 | offset_sigma, 40 samples | 6 mV | 4.47 mV (ss_hot, vcm 0.1) | met, extracted |
 | yield, 40 samples at +-25 mV | 0 wrong | 0 (ss_cold, ss_hot) | met, extracted |
 | window, sigma error | 25% | 20.0% (tt), tau0 0.24 ns | met, schematic core |
-| power | 300 uW | 239 uW (tt) | met, extracted |
+| power | 300 uW | 228 uW (tt) | met, extracted |
 | model_delay, model against transistors at 5 mV | 15% | 2.00% (ff_cold), 1.16% (tt) | met, model and extracted |
 | testmode_offset, 5 samples per corner | 1 mV | 0.14 mV (ss_hot), 0.09 mV (tt) | met, model and logic |
 | testmode_transistors, nominal devices | 1 mV | 0.06 mV (ss_hot), 0.05 mV (other corners), resolution 0.08 mV | met, extracted with the logic |
@@ -55,7 +55,31 @@ the row names, with its place in parentheses.
 | flow_setup_slack, slow and fast, 5% derate | at least 0 | 4.67 ns (slow) | met, sky130hd |
 | flow_hold_slack, slow and fast, 5% derate | at least 0 | 0.125 ns (fast) | met, sky130hd |
 | noise (stretch), estimate from .noise | 0.6 mV | 0.56 mV (ss_hot), 0.50 mV (tt) | met, extracted |
-| delay_2mv (stretch) | 1.5 ns | 2.59 ns (ss_hot), 2.01 ns (tt) | missed, extracted |
+| delay_2mv (stretch) | 1.5 ns | 2.56 ns (ss_hot), 2.00 ns (tt) | missed, extracted |
+
+The light-load range (LL high, 5 MHz unless named) has rows of its own, from
+the CI run of commit e02fd5a (preamplifier and core extracted):
+
+| Row | Limit | LL low (50 MHz) | LL high | Status |
+|---|---|---|---|---|
+| function / ll_function, wrong decisions | 0 | 0 (all corners) | 0 (all corners, vcm 0.1 and 0.5) | met |
+| ll_function_1mhz, wrong decisions at 1 MHz | 0 | | 0 (tt, ss_hot) | met |
+| decisions_per_cycle / ll_decisions_per_cycle, OUT transitions per period | 1 | 1 (all corners) | 1 (all corners) | met |
+| delay / ll_delay, 5 mV | 3 ns / 30 ns | 2.53 ns (ss_hot) | 10.1 ns (ss_cold), 6.9 ns (tt) | met |
+| power / ll_power, tt | 300 uW / 30 uW | 228 uW | 27.6 uW | met |
+| offset_sigma / ll_offset_sigma, 40 samples | 6 mV | 4.13 mV (ss_hot, vcm 0.1) | 5.42 mV (ss_cold, vcm 0.3) | met |
+| yield / ll_yield, 40 samples at +-25 mV | 0 wrong | 0 | 0 (ss_cold, ss_hot) | met |
+| ll_mode_change, wrong decisions from 1 us after LL turns over | 0 | | 0 (all corners, both ways), no undecided cycle | met |
+| ll_reverse, OUT changes after a +-5 mV reversal in the high half, 1 MHz | 0 | | 0 (all corners) | met |
+| ll_strobe_per_cycle, STROBE rises per high half, 1 MHz | 1 | | 1 (all corners) | met |
+| model_delay / ll_model_delay | 15% | 0.36% (tt) | 0.46% at worst | met, model |
+| testmode_offset / ll_testmode_offset | 1 mV | 0.09 mV (tt) | 0.08 mV (tt, ss_hot, 2 samples) | met, model and logic |
+
+The noise row now reads 0.44 mV (ss_hot) and 0.38 mV (tt), because the
+estimate refers the core's output noise to the input through the DC gain (see
+the design review). The two offset searches of the design review (DR-7) agree
+within 0.042 mV at 50 MHz and 0.033 mV with LL high, three samples at ss_hot
+on the extraction (`make review-offset`, `make review-offset-ll`).
 | logic_reset_registers (own row), unknown registers | 0 | 0 | met, Icarus |
 | window_extracted (own row) | 25% | 18.3% (tt), tau0 0.43 ns | met, extracted |
 | model_delay_2mv (own row) | 15% | 2.13% (ss_cold), 1.17% (tt) | met, model and extracted |
