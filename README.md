@@ -139,9 +139,13 @@ core_timing, core_sweep, gains or latch_delay. `benches/power_blocks.sp` is
 the one deck that wires the five blocks itself, because it gives each block a
 supply of its own, which ngspice can't read inside an instance.
 
-CI took 533 s on 8 cores (wall time printed by `.ci/run` on a clean clone) and
-62 core-minutes of user time, of which the rows of `signoff/addquen.toml` took
-486 s and its planted faults 24 s. The model bench takes about a core-minute
+Before the light-load range, CI took 533 s on 8 cores (wall time printed by
+`.ci/run` on a clean clone) and 62 core-minutes of user time, of which the rows
+of `signoff/addquen.toml` took 486 s and its planted faults 24 s. With the
+light-load rows, the rows of `signoff/addquen.toml` took 2204 s of wall time
+in a clean-clone run that shared the machine with other simulations, so that
+figure is high. The cost of each light-load bench on its own is not recorded
+yet. The model bench takes about a core-minute
 at each corner (the latch delay deck 17 s of it), and the window bench half a
 minute. Both configurations end with `SIGNOFF PASS`. What stays in
 `signoff/pending` is the stretch row delay_2mv, three targets of the design
