@@ -95,13 +95,12 @@ CI through ``signoff run signoff/addquen.toml``.
        samples at ss_hot; the wall time of CI in the README. The testmode
        row runs the offset row's own one-edge search on each of its 20
        samples (CI).
-     - Sample 2 agrees within 0.01 mV, but samples 1 and 3 differ by 0.43
-       and 0.37 mV against the 0.05 mV limit (an earlier design gave
-       0.039 mV). Open, in ``signoff/pending``. The first edge after the
-       operating point sees the bias lines at their DC point, and in clocked
-       operation PB and NCAS sit 7.6 and 8.7 mV away at tt, which is the
-       likely cause (not verified). One search step takes about 0.3 s
-       against 1.4 s. CI took 533 s on 8 cores.
+     - The searches differ by at most 0.042 mV at 50 MHz and 0.033 mV with
+       LL high, three samples at ss_hot on the extraction (``make
+       review-offset``, ``make review-offset-ll``), against 0.43 mV before
+       the light-load work. The preamplifier now hangs on its own lines,
+       joined to PB and IREF through long switches that filter the ramp's
+       kicks. Three attempts are recorded on the offset searches. Met.
 
 Power, strobe and drawn front end
 ---------------------------------
