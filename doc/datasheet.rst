@@ -40,7 +40,8 @@ Pins
    * - OUT
      - output
      - Latched decision, high when INP > INN, valid from 3 ns after the rising
-       edge to 1 ns after the next. Drives 20 fF and the test-mode logic
+       edge with LL low and from 30 ns with LL high, to 1 ns after the next
+       edge. Drives 20 fF and the test-mode logic
    * - TM
      - input
      - Test mode, active high. Low clears the test-mode logic at once. Hold
@@ -92,7 +93,7 @@ schematic" in its table, because the bias bank, ramp and latch are not drawn.
      - 40 of 40
    * - Input-referred noise, estimate from .noise over the window
      - all corners, extracted
-     - 0.56 mV (ss_hot), 0.50 mV (tt)
+     - 0.44 mV (ss_hot), 0.38 mV (tt)
      - 0.6 mV (stretch)
    * - Supply power
      - tt, 50 MHz, extracted
@@ -157,8 +158,9 @@ schematic" in its table, because the bias bank, ramp and latch are not drawn.
      -
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
-the bench takes the input-referred density from ``.noise`` with the clock low
-and weights it by the Gaussian window. The window fit below is the ``window``
+the bench takes the core's output noise density from ``.noise`` with the clock
+low, weights it by the Gaussian window and refers it to the input through the
+DC gain. The window fit below is the ``window``
 bench at tt on the schematic core (``make plots-sim``), with the theory's
 Gaussian drawn at the fitted peak and centre.
 
@@ -211,7 +213,11 @@ integral of -G/g0 from the zero crossing of G to the strobe, and t_0 as the
 strobe time less t_b. The strobe time, and with it the delay, stays where the
 core-timing run puts it, and the model stops if t_b comes out below t_f.
 
-These are the figures of the ``model`` bench in CI at vcm 0.1 V (extracted).
+These are the figures of the ``model`` bench at vcm 0.1 V (extracted) in the
+CI run before the light-load range. The Noise row is the noise row's estimate
+at vcm 0.3 V, which the ``model`` bench makes the same way, on the design as it
+stands (``signoff sim signoff/addquen.toml noise`` at the four corners, which
+agrees with CI at tt and ss_hot).
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +283,10 @@ These are the figures of the ``model`` bench in CI at vcm 0.1 V (extracted).
      - 366
      - 290
    * - Noise, rms (mV)
-     - 0.50
-     - 0.43
-     - 0.56
-     - 0.43
+     - 0.38
+     - 0.30
+     - 0.44
+     - 0.34
    * - Model delay at 5 mV (ns)
      - 1.969
      - 2.274
@@ -539,7 +545,7 @@ extracted.
      - every corner
    * - Model delay at 5 mV against the transistors
      - 15%
-     - 0, and no undecided cycleL
+     - 0.46% at worst
      - each corner
    * - Test-mode offset at 5 MHz against the transistor offset, model with
        the logic

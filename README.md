@@ -54,8 +54,14 @@ the row names, with its place in parentheses.
 | flow_violations | 0 | 0 | met, sky130hd |
 | flow_setup_slack, slow and fast, 5% derate | at least 0 | 4.67 ns (slow) | met, sky130hd |
 | flow_hold_slack, slow and fast, 5% derate | at least 0 | 0.125 ns (fast) | met, sky130hd |
-| noise (stretch), estimate from .noise | 0.6 mV | 0.56 mV (ss_hot), 0.50 mV (tt) | met, extracted |
+| noise (stretch), estimate from .noise | 0.6 mV | 0.44 mV (ss_hot), 0.38 mV (tt) | met, extracted |
 | delay_2mv (stretch) | 1.5 ns | 2.56 ns (ss_hot), 2.00 ns (tt) | missed, extracted |
+| logic_reset_registers (own row), unknown registers | 0 | 0 | met, Icarus |
+| window_extracted (own row) | 25% | 18.3% (tt), tau0 0.43 ns | met, extracted |
+| model_delay_2mv (own row) | 15% | 2.13% (ss_cold), 1.17% (tt) | met, model and extracted |
+| model_strobe_2mv (own row), A_s v against CO - CON at STROBE | 25% | 13.3% (ss_hot), 9.5% (tt) | met, model and extracted |
+| preamp_gain (own row, `signoff/frontend.toml`) | at least 3.0 | 3.44 (tt), 3.46 (ff_cold) | met, extracted |
+| drawn preamplifier and core | DRC and LVS clean | 0 errors in Magic and KLayout, LVS match | met |
 
 The light-load range (LL high, 5 MHz unless named) has rows of its own, from
 the CI run of commit e02fd5a (preamplifier and core extracted):
@@ -75,17 +81,9 @@ the CI run of commit e02fd5a (preamplifier and core extracted):
 | model_delay / ll_model_delay | 15% | 0.36% (tt) | 0.46% at worst | met, model |
 | testmode_offset / ll_testmode_offset | 1 mV | 0.09 mV (tt) | 0.08 mV (tt, ss_hot, 2 samples) | met, model and logic |
 
-The noise row now reads 0.44 mV (ss_hot) and 0.38 mV (tt), because the
-estimate refers the core's output noise to the input through the DC gain (see
-the design review). The two offset searches of the design review (DR-7) agree
+The two offset searches of the design review (DR-7) agree
 within 0.042 mV at 50 MHz and 0.033 mV with LL high, three samples at ss_hot
 on the extraction (`make review-offset`, `make review-offset-ll`).
-| logic_reset_registers (own row), unknown registers | 0 | 0 | met, Icarus |
-| window_extracted (own row) | 25% | 18.3% (tt), tau0 0.43 ns | met, extracted |
-| model_delay_2mv (own row) | 15% | 2.13% (ss_cold), 1.17% (tt) | met, model and extracted |
-| model_strobe_2mv (own row), A_s v against CO - CON at STROBE | 25% | 13.3% (ss_hot), 9.5% (tt) | met, model and extracted |
-| preamp_gain (own row, `signoff/frontend.toml`) | at least 3.0 | 3.44 (tt), 3.46 (ff_cold) | met, extracted |
-| drawn preamplifier and core | DRC and LVS clean | 0 errors in Magic and KLayout, LVS match | met |
 
 Five planted faults are caught: the ramp capacitor entered with a wrong digit
 and the latch's output pull-up with a wrong decimal place (both fail the
@@ -111,8 +109,8 @@ clocking (DR-7). Each run takes about 2.1 core-minutes, and the 8 runs about
 17.
 
 The schematic alone gives 2.51 ns for the delay row and 2.53 ns at 2 mV
-(ss_hot), so drawing the two blocks costs about 0.04 ns. The drawn blocks
-take 2090 um2 (preamplifier) and 604 um2 (core).
+(ss_hot), so drawing the two blocks costs about 0.04 ns. The datasheet gives
+the area of the drawn blocks under Area.
 
 The block benches of the design review (`make review`) give, at tt unless
 named and extracted: preamplifier gain 3.4 (4.2 at ss_cold) with its output
@@ -147,12 +145,13 @@ in a clean-clone run that shared the machine with other simulations, so that
 figure is high. The cost of each light-load bench on its own is not recorded
 yet. The model bench takes about a core-minute
 at each corner (the latch delay deck 17 s of it), and the window bench half a
-minute. Both configurations end with `SIGNOFF PASS`. What stays in
-`signoff/pending` is the stretch row delay_2mv, three targets of the design
-review and the corner crossings that are not rows of the specification, each
-with at least three recorded attempts in `doc/attempts/`, and the design
-review's bound on the offset search (DR-7), which the current design misses by
-0.43 mV on one of three samples and has no attempt yet.
+minute. Both configurations end with `SIGNOFF PASS`. `signoff/pending` lists
+what stays open, each item with its figure: the stretch row delay_2mv, four
+targets of the design review and two points of the corner crossings that are
+not rows of the specification. The attempts on DR-2, DR-6 and the hot
+preamplifier gain are recorded in `doc/attempts/`. The light-load items (the
+bias lines' settling after LL turns over, t_b/t_f with LL high, and the block
+benches at the crossings with LL high) have no attempt yet.
 
 ## Commands
 
