@@ -215,9 +215,8 @@ core-timing run puts it, and the model stops if t_b comes out below t_f.
 
 These are the figures of the ``model`` bench at vcm 0.1 V (extracted) in the
 CI run before the light-load range. The Noise row is the noise row's estimate
-at vcm 0.3 V, which the ``model`` bench makes the same way, on the design as it
-stands (``signoff sim signoff/addquen.toml noise`` at the four corners, which
-agrees with CI at tt and ss_hot).
+at vcm 0.3 V, which the ``model`` bench makes the same way, from the
+clean-clone CI run of commit 342ea4d.
 
 .. list-table::
    :header-rows: 1

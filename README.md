@@ -146,12 +146,11 @@ figure is high. The cost of each light-load bench on its own is not recorded
 yet. The model bench takes about a core-minute
 at each corner (the latch delay deck 17 s of it), and the window bench half a
 minute. Both configurations end with `SIGNOFF PASS`. `signoff/pending` lists
-what stays open, each item with its figure: the stretch row delay_2mv, four
+what stays open, each item with its reason: the stretch row delay_2mv, four
 targets of the design review and two points of the corner crossings that are
-not rows of the specification. The attempts on DR-2, DR-6 and the hot
-preamplifier gain are recorded in `doc/attempts/`. The light-load items (the
-bias lines' settling after LL turns over, t_b/t_f with LL high, and the block
-benches at the crossings with LL high) have no attempt yet.
+not rows of the specification. Attempts on DR-2, DR-6 and the hot
+preamplifier gain are recorded in `doc/attempts/`, and the three light-load
+items have none yet.
 
 ## Commands
 
